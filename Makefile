@@ -13,11 +13,11 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BENCH ?= sp
 CORNER ?= tt
 
-.PHONY: all build netlists ctrl venv test bench signoff check decoupling-check crossing-runs plots clean
+.PHONY: all build netlists ctrl layout venv test bench signoff check decoupling-check crossing-runs plots clean
 
 all: build
 
-build: netlists ctrl
+build: netlists ctrl layout
 
 venv: $(VENV)/.installed
 
@@ -36,6 +36,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
+
+# Drawn blocks: one Magic script each, run in its own folder, which gets the
+# .mag of the block and of the kit's generated devices; the GDS lands beside it
+DRAWN := lna_core lna_mirror lna_dac
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+	test -s $@ || { tail -n 20 build/layout/$*/magic.log; echo "magic wrote no $@"; exit 1; }
 
 ctrl: build/ctrl/lna_ctrl.spice
 

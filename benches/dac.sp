@@ -1,4 +1,4 @@
-* lagoon-gain trim DAC linearity from M3 current at all 16 codes
+* lagoon-gain trim DAC linearity: output current at all 16 codes into M3's size
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Code step, counting up from 0 to 15
@@ -18,25 +18,23 @@ XMSINK iref ref_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=40 nf=4 ad='int((nf+1)/2)
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 Ciref iref 0 1p
 
-* Code and power-down inputs
+* Code inputs
 Vcode0 code0_in 0 PULSE(0 {vdd} {step} 200p 200p {step-200p} {2*step})
 Vcode1 code1_in 0 PULSE(0 {vdd} {2*step} 200p 200p {2*step-200p} {4*step})
 Vcode2 code2_in 0 PULSE(0 {vdd} {4*step} 200p 200p {4*step-200p} {8*step})
 Vcode3 code3_in 0 PULSE(0 {vdd} {8*step} 200p 200p {8*step-200p} {16*step})
-Vpd pd_in 0 0
 Xbuf_code0 code0_in 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 Xbuf_code1 code1_in 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 Xbuf_code2 code2_in 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
 Xbuf_code3 code3_in 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
-Xbuf_pd pd_in 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 
-* Bias chain
-* Vm3 sits at the mirror so that leakage in the pd switch is not counted as M3 current.
-Xdac iref nbias_dac code0 code1 code2 code3 vdd 0 lna_dac
-Xpd pd iref nbias_dac vdd 0 lna_pd
-Vm3 nbias_dac nbias 0
-Xmirror nbias gate 0 lna_mirror
-Cgate gate 0 0.4p
+* DAC into its next stage: a kit device of M3's size, diode-connected, and
+* the mirror's bias capacitor
+Xdac iref nbias code0 code1 code2 code3 vdd 0 lna_dac
+Vm3 nbias m3 0
+XM3 m3 m3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+Cnbias nbias 0 2p
 
 .save i(vm3)
 
@@ -67,8 +65,9 @@ let inl = (current - current[0]) / lsb - vector(16)
 let dnl = (current[1,15] - current[0,14]) / lsb - 1
 let inl_lsb = vecmax(abs(inl))
 let dnl_lsb = vecmax(abs(dnl))
-let span_low = current[0] / 333.3u
-let span_high = current[15] / 333.3u
+* span against I_nom, 24 units of 12.5 uA
+let span_low = current[0] / 300u
+let span_high = current[15] / 300u
 print inl_lsb
 print dnl_lsb
 print span_low

@@ -65,10 +65,59 @@ def pdk_root():
     return Path(root)
 
 
+DRAWN = ("lna_core", "lna_mirror", "lna_dac")
+
+
+def cell_views(netlist_text):
+    """The view of each cell in a signoff cells file: 'schematic' or 'extracted'.
+
+    signoff heads each cell with '* NAME' or '* NAME, extracted by Magic'; a
+    cell under any other heading stops the bench, since its loads would be
+    counted twice or not at all.
+    """
+    views = {}
+    lines = netlist_text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt":
+            continue
+        name = words[1]
+        heading = lines[index - 1].strip() if index else ""
+        if heading == f"* {name}":
+            views[name] = "schematic"
+        elif heading == f"* {name}, extracted by Magic":
+            views[name] = "extracted"
+        else:
+            raise ValueError(f"cannot tell the view of {name} from {heading!r}")
+    return views
+
+
+def block_loads(corner, names=DRAWN):
+    """Each drawn block's estimated loads while it runs as schematic, an empty stub once extracted."""
+    views = cell_views(corner.netlist.read_text())
+    text = ""
+    for name in names:
+        estimate = (ROOT / "spice/loads" / f"{name}.spice").read_text()
+        if views.get(name) == "schematic":
+            text += estimate
+        elif views.get(name) == "extracted":
+            header = next(line for line in estimate.splitlines() if line.lower().startswith(".subckt"))
+            text += f"{header}\n.ends\n"
+        else:
+            raise ValueError(f"{name} is not in {corner.netlist}")
+    path = corner.folder / "block_loads.spice"
+    path.write_text(text)
+    return path
+
+
 def includes(corner, *extra):
     cells = pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    try:
+        loads = block_loads(corner)
+    except ValueError as error:
+        sys.exit(f"bench: {error}")
     files = [corner.header, corner.netlist, cells, ROOT / "spice/ind_q15.spice",
-             ROOT / "spice/lna_analog.spice", *extra]
+             ROOT / "spice/lna_analog.spice", loads, *extra]
     for path in files:
         if not Path(path).is_file():
             sys.exit(f"bench: missing {path}")
@@ -91,7 +140,8 @@ vlogic logic 0 {{vdd}}
 * still pulls 49 uA with iref at 0.35 V (ss_cold)
 iset logic refdiode 50u
 xmrefd refdiode refdiode 0 0 sky130_fd_pr__nfet_01v8 L=4 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 m=1
-xmrefo iref refdiode 0 0 sky130_fd_pr__nfet_01v8 L=4 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 m=1
+vrefmeter iref refsink 0
+xmrefo refsink refdiode 0 0 sky130_fd_pr__nfet_01v8 L=4 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 m=1
 cirefpin iref 0 1p
 
 * pads

@@ -37,15 +37,27 @@ def pwl(points):
 
 
 def level_wave(changes, initial=0.0):
-    """Stepwise 0/vdd wave with 200 ps edges: changes is a list of (time, level 0 or 1)."""
+    """Stepwise 0/vdd wave with 200 ps edges: changes is a list of (time, level 0 or 1).
+
+    Where two changes fall at the same time the later one wins, so a write that
+    ends as the next begins keeps its level instead of stepping back and forth.
+    """
+    final = {}
+    for time, new in changes:
+        final[round(time, 15)] = new
     points = [(0.0, f"{{{initial}*vdd}}")]
     level = initial
-    for time, new in changes:
+    last_edge = -EDGE
+    for time in sorted(final):
+        new = final[time]
         if new == level:
             continue
+        if time < last_edge + EDGE:
+            raise ValueError(f"level change at {time * 1e9:.3f} ns overlaps the edge before it")
         points.append((time, f"{{{level}*vdd}}"))
         points.append((time + EDGE, f"{{{new}*vdd}}"))
         level = new
+        last_edge = time
     return pwl(points)
 
 
@@ -151,7 +163,7 @@ def main():
         # whole macro from power-up at the corner
         session.load(tran_deck(corner, result.code))
         session.command(f"option temp={corner.temp}")
-        session.command("save rfout ready xdut.pd xdut.code0 xdut.code1 xdut.code2 xdut.code3 vsupply#branch")
+        session.command("save rfout ready xdut.pd xdut.code0 xdut.code1 xdut.code2 xdut.code3 vsupply#branch vrefmeter#branch xdut.xanalog.gate")
         # No tmax: ngspice would cap every step at it, and the logic between edges
         # needs none. The tone windows carry their own breakpoints.
         session.command(f"tran 1n {STOP}")
@@ -161,6 +173,8 @@ def main():
         pd = session.vector("xdut.pd").real
         codes = [session.vector(f"xdut.code{bit}").real for bit in range(4)]
         supply = -session.vector("vsupply#branch").real
+        reference = session.vector("vrefmeter#branch").real
+        gate = session.vector("xdut.xanalog.gate").real
     except (SpiceError, TrimError) as error:
         rfbench.run_log(session, corner, "ngspice.log")
         sys.exit(f"tran: {error}")
@@ -190,7 +204,11 @@ def main():
         "gain_rewake_db": gains[1],
         "power_mw": window_mean(time, supply, POWER_WINDOW) * corner.vdd * 1e3,
         "pd_current_ua": window_mean(time, supply, PD_WINDOW) * 1e6,
+        # In power-down the reference sink still pulls its current through
+        # the macro's pd switch; the macro's own draw is the rest
+        "pd_own_current_ua": window_mean(time, supply - reference, PD_WINDOW) * 1e6,
         "wake_ns": (ready_rise - enable_edge) * 1e9,
+        "gate_at_ready_mv": abs(np.interp(ready_rise, time, gate) - window_mean(time, gate, POWER_WINDOW)) * 1e3,
         "code": result.code,
     }
     for name, value in figures.items():

@@ -63,6 +63,7 @@ _ERROR_PATTERNS = [
         r"simulation not started",
         r"^\.?meas(ure)?\b.*\bfailed!?$",
         r"^warning from checkvalid: vector .* is not available",
+        r"non-increasing pwl time points",
     )
 ]
 

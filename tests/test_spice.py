@@ -96,6 +96,7 @@ def test_failed_meas_raises_and_keeps_old_value(session):
     [
         ("dropped_line.cir", "not a valid resistor instance line"),
         ("bad_analysis.cir", "Error on line"),
+        ("pwl_repeated_time.cir", "non-increasing PWL"),
     ],
 )
 def test_bad_deck_raises(session, deck, message):
@@ -128,6 +129,7 @@ def test_error_lines():
         "stderr run simulation not started",
         "stderr bogus: no such command available in ngspice",
         "stderr Warning from checkvalid: vector q is not available or has zero length.",
+        "stderr Warning : voltage source vwe has non-increasing PWL time points.",
     ]
     benign = [
         "stdout Note: No compatibility mode selected!",

@@ -5,41 +5,44 @@ V {}
 S {}
 E {}
 T {lagoon-gain core: inductively degenerated nfet_01v8 cascode. Lg, Ls and Ld are lumped models outside this cell.} -40 -420 0 0 0.4 0.4 {}
-T {DC block: 2 x 28 x 28 um = 3.2 pF, 21 ohm at 2.4 GHz.
-Large enough that the cap corners do not tune the input.
+T {DC block: 4 x 28 x 28 um = 6.4 pF, 10 ohm at 2.4 GHz,
+so the MIM corners move the input loop by about 1 ohm.
 Bottom plate on rfin, the 50 ohm side.} -80 -300 0 0 0.2 0.2 {}
-T {Cex 12 x 12 um = 0.30 pF across gate and source.
-Sets Ctot near 0.37 pF with M1, so Lg near 12 nH
-brings Re(Zin) = gm Ls / Ctot to 50 ohm at 2.4 GHz.
+T {Cex 6 x 6 um = 0.08 pF across gate and source.
+With M1's own 0.37 pF the MIM is a fifth of Ctot, so the
+cap corners hardly tune the input; Lg 9 nH resonates it.
+Ls 0.3 nH puts Re(Zin) = gm Ls / Ctot a little under 50 ohm,
+where S21 follows gm more steeply (S11 -14 dB at tt).
 Bottom plate on the source, the low-impedance side.} 220 -300 0 0 0.2 0.2 {}
-T {M1: 60 um in 30 fingers of 2 um, L 0.15.
-0.05 mA/um at 3 mA: lowest NF of the width sweep,
-and Vgs near 0.95 V leaves the DAC stack headroom at 1.71 V.} 520 -300 0 0 0.2 0.2 {}
+T {M1: 240 um in 120 fingers of 2 um, L 0.15.
+0.0125 mA/um at 3 mA, near weak inversion, so gm follows
+the trim current (gm ~ I^0.6) instead of saturating, and
+Vgs near 0.75 V leaves the DAC stack headroom at 1.71 V.} 520 -300 0 0 0.2 0.2 {}
 T {M2: 40 um in 20 fingers, L 0.15.
-Wider than M1 so Vgs2 near 1.07 V keeps
-0.73 V across M1 at tt, 0.55 V at ss_hot code 15.} 880 -300 0 0 0.2 0.2 {}
+Narrow enough that its drain adds little to the tank,
+wide enough that Vgs2 keeps about 0.75 V across M1.} 880 -300 0 0 0.2 0.2 {}
 T {Cascode gate: 1 kohm from vdd and 2 x 20 x 20 um
 (1.6 pF), so the gate stays an AC ground
 when vdd moves on the supply feed.} 1240 -300 0 0 0.2 0.2 {}
-T {R_damp 2.85 x 10.6 um, about 1.2 kohm across Ld.
-With Ld 13.6 nH (Q 15) the tank is 0.86 kohm, and with the
-matched load the loaded Q is near 2 (3 or less), so the
-MIM corners move S21 by tenths of a dB, not dB.} 1600 -300 0 0 0.2 0.2 {}
-T {Output match: series Cs 12 x 12 um (0.30 pF) and
-shunt Cp 6 x 6 um (0.08 pF, with the 100 fF load)
-take 50 ohm up to about 0.9 kohm at the drain.
-With Ld the output peaks a little above 2.4 GHz at tt, so
-cap high and cap low each cost about 0.5 dB, not 0.9 dB one way.} 2000 -300 0 0 0.2 0.2 {}
+T {R_damp 2.85 x 5 um, about 0.6 kohm across Ld.
+With Ld 14 nH (Q 15) and the matched load the loaded
+Q is near 1.2, so the MIM corners move the output
+by tenths of a dB, not dB.} 1600 -300 0 0 0.2 0.2 {}
+T {Output match: series Cs 15 x 15 um (0.46 pF) and
+shunt Cp 6 x 6 um (0.08 pF, with the 100 fF load).
+The output peaks above 2.4 GHz, so a high MIM corner
+lifts the output as much as it detunes the input, and
+the cap corners cost under 0.1 dB at code 8.} 2000 -300 0 0 0.2 0.2 {}
 T {vdd decoupling: 23 x 30 x 30 um = 42 pF.
 Puts the resonance with the 0.5 nH feed near
 1.1 GHz, far below the carrier.} 2400 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=28 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=28 MF=4 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=lg_in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=rfin}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=source}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=60 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=240 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=cascode_source}
 C {lab_pin.sym} 580 0 0 1 {name=l6 lab=gate}
 C {lab_pin.sym} 620 30 0 0 {name=l7 lab=source}
@@ -56,11 +59,11 @@ C {lab_pin.sym} 1280 0 0 1 {name=l15 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 0 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1450 -30 0 0 {name=l16 lab=cascode_gate}
 C {lab_pin.sym} 1450 30 0 0 {name=l17 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1660 0 0 0 {name=R2 W=2.85 L=10.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1660 0 0 0 {name=R2 W=2.85 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1660 -30 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 1660 30 0 0 {name=l19 lab=drain}
 C {lab_pin.sym} 1640 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C4 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2060 -30 0 0 {name=l21 lab=drain}
 C {lab_pin.sym} 2060 30 0 0 {name=l22 lab=rfout}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 0 0 0 {name=C5 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}

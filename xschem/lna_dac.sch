@@ -13,29 +13,34 @@ C {ipin.sym} -600 -150 0 0 {name=p6 lab=code3}
 C {iopin.sym} -600 -120 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -600 -90 0 0 {name=p8 lab=vss}
 T {reference and base source} -60 -160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MREF L=2 W=45 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MREF L=2 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l11 lab=iref}
 C {lab_pin.sym} 20 0 0 1 {name=l12 lab=vdd}
-T {45/12 of a unit wide, so the 50 uA
-reference sets 13.3 uA (0.04 I_nom) in each unit;
-M1 carries 9.0 times M3 (Vds 0.73 against 0.93 V),
-so I_nom is 333 uA for 3.0 mA in M1} -60 60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MBASE L=2 W=210 nf=35 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four units, drawn among them: the 50 uA reference
+sets 12.5 uA in each unit, so 24 units make I_nom
+(300 uA, 3.0 mA in M1 through the cascoded mirror)} -60 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MBASEA L=2 W=96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 480 0 0 0 {name=l14 lab=iref}
 C {lab_pin.sym} 520 30 0 1 {name=l15 lab=base}
 C {lab_pin.sym} 520 0 0 1 {name=l16 lab=vdd}
-T {17.5 units, 0.70 I_nom, always on} 600 -50 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 160 0 0 {name=MBASESW L=0.15 W=70 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MBASEB L=2 W=96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 1 {name=l13b lab=vdd}
+C {lab_pin.sym} 680 0 0 0 {name=l14b lab=iref}
+C {lab_pin.sym} 720 30 0 1 {name=l15b lab=base}
+C {lab_pin.sym} 720 0 0 1 {name=l16b lab=vdd}
+T {two halves of 8 units, 2/3 of I_nom, always on;
+drawn at both ends of the unit row} 600 -50 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 160 0 0 {name=MBASESW L=0.15 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 130 0 1 {name=l17 lab=base}
 C {lab_pin.sym} 480 160 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 520 190 0 1 {name=l19 lab=nbias}
 C {lab_pin.sym} 520 160 0 1 {name=l20 lab=vdd}
-T {always on and 17.5 switches wide,
+T {always on and 16 switches wide,
 so the base source sits at the units' Vds} 600 200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MDUMP L=0.15 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MDUMP L=0.15 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l21 lab=dump}
 C {lab_pin.sym} 1080 0 0 0 {name=l22 lab=dump}
 C {lab_pin.sym} 1120 30 0 1 {name=l23 lab=vss}
@@ -126,7 +131,7 @@ C {lab_pin.sym} 3220 30 0 1 {name=l85 lab=code3_buf}
 C {lab_pin.sym} 3180 60 0 0 {name=l86 lab=code3_b}
 C {lab_pin.sym} 3220 90 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 3220 60 0 1 {name=l88 lab=vss}
-T {unit cells, 13.3 uA each, 2^k of them on bit k} -60 300 0 0 0.3 0.3 {}
+T {unit cells, 12.5 uA each, 2^k of them on bit k} -60 300 0 0 0.3 0.3 {}
 T {MU is L = 2 for output resistance and matching, and W = 12 for a Vdsat near 0.2 V.
 MN and MD are W = 4, L = 0.15. With its gate at 0 V the on switch stays saturated and cascodes its unit.} -60 340 0 0 0.25 0.25 {}
 T {bit 0} -260 480 0 0 0.3 0.3 {}

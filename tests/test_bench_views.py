@@ -1,0 +1,50 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import rfbench  # noqa: E402
+
+CELLS = """* The cells of bench sp
+* lna_core
+.subckt lna_core rfin lg_in gate source drain rfout vdd vss
+.ends
+* lna_mirror, extracted by Magic
+.subckt lna_mirror nbias gate vdd vss
+Cw0 nbias vss 1e-15
+.ends
+"""
+
+
+def test_views_known_answer():
+    assert rfbench.cell_views(CELLS) == {"lna_core": "schematic", "lna_mirror": "extracted"}
+
+
+def test_views_in_either_order():
+    swapped = CELLS.replace("* lna_core\n", "* lna_core, extracted by Magic\n").replace(
+        "* lna_mirror, extracted by Magic\n", "* lna_mirror\n")
+    assert rfbench.cell_views(swapped) == {"lna_core": "extracted", "lna_mirror": "schematic"}
+
+
+def test_unknown_heading_refused():
+    with pytest.raises(ValueError, match="cannot tell the view of lna_mirror"):
+        rfbench.cell_views(CELLS.replace(", extracted by Magic", ", extracted by somebody"))
+
+
+def test_loads_follow_the_view(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS + "* lna_dac\n.subckt lna_dac iref nbias code0 code1 code2 code3 vdd vss\n.ends\n")
+    corner = rfbench.Corner("tt", "tt", 27, 1.8, "", tmp_path / "header.spice", netlist, tmp_path)
+    text = rfbench.block_loads(corner).read_text()
+    assert "cw_rfin rfin vss 75f" in text
+    assert ".subckt lna_mirror_loads nbias gate vss\n.ends" in text
+    assert "cw_nbias nbias vss 30f" in text
+
+
+def test_missing_block_refused(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    corner = rfbench.Corner("tt", "tt", 27, 1.8, "", tmp_path / "header.spice", netlist, tmp_path)
+    with pytest.raises(ValueError, match="lna_dac is not in"):
+        rfbench.block_loads(corner)
