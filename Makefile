@@ -95,11 +95,17 @@ decoupling-check: venv build
 	mkdir -p build/signoff
 	$(call design_run,signoff/lna.toml,sp,tt$(comma)ss_hot$(comma)ff_cold,-D decoupling=378p,decoupling)
 
-# sp and dac at the crossings the specification's ranges allow beyond the
-# sign-off's corners (fast and hot at low supply, passives against transistors)
+# Every bench, the blocks' own included, at the crossings the specification's
+# ranges allow beyond the sign-off's corners (fast and hot at low supply,
+# passives against transistors both ways)
+CROSSINGS := ff_hot_lowv$(comma)ss_caplow$(comma)ff_caphigh
+
 crossing-runs: venv build
 	mkdir -p build/signoff
-	$(call design_run,benches/crossings.toml,sp dac,ff_hot_lowv$(comma)ss_caplow$(comma)ff_caphigh,,crossings)
+	$(call design_run,benches/crossings_lna.toml,sp dac tran,$(CROSSINGS),,crossings)
+	$(call design_run,benches/crossings_lna_core.toml,core,$(CROSSINGS),,crossings_core)
+	$(call design_run,benches/crossings_lna_mirror.toml,mirror,$(CROSSINGS),,crossings_mirror)
+	$(call design_run,benches/crossings_lna_dac.toml,dac,$(CROSSINGS),,crossings_dac)
 
 # datasheet plots from the sp runs of the last sign-off
 plots: venv

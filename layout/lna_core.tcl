@@ -2,6 +2,7 @@
 
 # Device sizes
 set cin_size 28
+set cin_columns 1
 set cex_size 6
 set m1_w 2
 set m1_l 0.15
@@ -293,13 +294,13 @@ lassign [mim_top $cex_size $cex_x $cex_y] cex_top_left cex_top_bottom cex_top_ri
 rect metal4 $gate_bar_left $strap_top [expr {$gate_bar_left + 1.0}] [expr {$cex_top_bottom + 0.5}]
 rect metal4 $cex_top_left $cex_top_top [expr {$cex_top_left + 1.5}] $top_edge
 
-# Input DC block Cin, 2 x 2
+# Input DC block Cin, two rows per column
 set cin_hx [expr {$cin_size / 2.0 + 0.93}]
 set cin_hy [expr {$cin_size / 2.0 + 0.2}]
 set cin_left 4.0
 set cin_bottom [expr {$top_edge - 2.0 - 4 * $cin_hy - 1.2}]
 set k 0
-foreach col {0 1} {
+for {set col 0} {$col < $cin_columns} {incr col} {
     foreach row {0 1} {
         set x [expr {$cin_left + $cin_hx + $col * (2 * $cin_hx + 1.2)}]
         set y [expr {$cin_bottom + $cin_hy + $row * (2 * $cin_hy + 1.2)}]
@@ -310,7 +311,7 @@ foreach col {0 1} {
         incr k
     }
 }
-set cin_right [expr {$cin_left + 4 * $cin_hx + 1.2}]
+set cin_right [expr {$cin_left + $cin_columns * (2 * $cin_hx + 1.2) - 1.2}]
 set cin_top [expr {$cin_bottom + 4 * $cin_hy + 1.2}]
 rect metal3 $cin_left $cin_bottom $cin_right $cin_top
 
@@ -320,7 +321,7 @@ rect metal3 1.0 [expr {$cin_mid - 10.0}] $cin_left [expr {$cin_mid + 10.0}]
 stack 1.0 [expr {$cin_mid - 10.0}] 3.6 [expr {$cin_mid + 10.0}] 3 4
 rect metal4 0 [expr {$cin_mid - 10.0}] 3.6 [expr {$cin_mid + 10.0}]
 
-# lg_in: both columns joined on metal5 over the bridges, up to the top edge
+# lg_in: top plates joined on metal5 over the bridges, up to the top edge
 set cin_bridge_y [expr {$cin_bottom + 2 * $cin_hy + 0.6}]
 set lg_left [expr {[lindex [mim_top $cin_size [expr {$cin_left + $cin_hx}] 0] 0] + 1.0}]
 set lg_right [expr {[lindex [mim_top $cin_size [expr {$cin_right - $cin_hx}] 0] 2] - 1.0}]

@@ -7,7 +7,7 @@ xdac iref nbias code0 code1 code2 code3 vdd vss lna_dac
 xpd pd iref nbias vdd vss lna_pd
 
 * off-chip of the drawn core
-xlg lg_in gate ind_q15 inductance=9n
+xlg lg_in gate ind_q15 inductance=9.5n
 xls source vss ind_q15 inductance=0.3n
 * Ld with the output match peaks the output above 2.4 GHz, so the MIM
 * corners' pull on the output offsets their pull on the input

@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 T {lagoon-gain core: inductively degenerated nfet_01v8 cascode. Lg, Ls and Ld are lumped models outside this cell.} -40 -420 0 0 0.4 0.4 {}
-T {DC block: 4 x 28 x 28 um = 6.4 pF, 10 ohm at 2.4 GHz,
-so the MIM corners move the input loop by about 1 ohm.
+T {DC block: 2 x 28 x 28 um = 3.2 pF, 21 ohm at 2.4 GHz.
+Larger would slow the gate bias, which charges Cin
+through R_bias, past the 1.28 us wake-up.
 Bottom plate on rfin, the 50 ohm side.} -80 -300 0 0 0.2 0.2 {}
 T {Cex 6 x 6 um = 0.08 pF across gate and source.
 With M1's own 0.37 pF the MIM is a fifth of Ctot, so the
-cap corners hardly tune the input; Lg 9 nH resonates it.
+cap corners hardly tune the input; Lg 9.5 nH resonates it.
 Ls 0.3 nH puts Re(Zin) = gm Ls / Ctot a little under 50 ohm,
 where S21 follows gm more steeply (S11 -14 dB at tt).
 Bottom plate on the source, the low-impedance side.} 220 -300 0 0 0.2 0.2 {}
@@ -36,7 +37,7 @@ the cap corners cost under 0.1 dB at code 8.} 2000 -300 0 0 0.2 0.2 {}
 T {vdd decoupling: 23 x 30 x 30 um = 42 pF.
 Puts the resonance with the 0.5 nH feed near
 1.1 GHz, far below the carrier.} 2400 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=28 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=28 MF=2 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=lg_in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=rfin}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
