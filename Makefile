@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BENCH ?= sp
 CORNER ?= tt
 
-.PHONY: all build netlists ctrl layout venv test bench signoff check decoupling-check crossing-runs plots clean
+.PHONY: all build netlists ctrl layout venv test bench signoff check decoupling-check crossing-runs dac-compliance plots clean
 
 all: build
 
@@ -95,6 +95,12 @@ decoupling-check: venv build
 	mkdir -p build/signoff
 	$(call design_run,signoff/lna.toml,sp,tt$(comma)ss_hot$(comma)ff_cold,-D decoupling=378p,decoupling)
 
+# The DAC's output compliance and the reference pin's voltage at code 15, at
+# every corner of the DAC's configuration
+dac-compliance: venv build
+	mkdir -p build/signoff
+	$(call design_run,signoff/lna_dac.toml,compliance,tt$(comma)ss_hot$(comma)ss_cold$(comma)ff_cold,,compliance)
+
 # Every bench, the blocks' own included, at the crossings the specification's
 # ranges allow beyond the sign-off's corners (fast and hot at low supply,
 # passives against transistors both ways)
@@ -107,10 +113,16 @@ crossing-runs: venv build
 	$(call design_run,benches/crossings_lna_mirror.toml,mirror,$(CROSSINGS),,crossings_mirror)
 	$(call design_run,benches/crossings_lna_dac.toml,dac,$(CROSSINGS),,crossings_dac)
 
-# datasheet plots from the sp runs of the last sign-off
-plots: venv
+# datasheet plots from the sp runs of the last sign-off, and the drawn blocks
+# from their GDS with KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+plots: venv layout
 	$(VENV)/bin/pip install --quiet -e '.[plot]'
 	$(VENV)/bin/python scripts/plot_results.py build/signoff/lna/spec/sp doc/plots
+	for cell in $(DRAWN); do \
+	  $(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

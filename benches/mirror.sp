@@ -31,8 +31,8 @@ while index < 3
   let current = inputs[index]
   alter iin dc = $&current
   op
-  if i(vm1) <= 0
-    echo "Error: no M1 current at input $&current"
+  if i(vm1) < current
+    echo "Error: no M1 current at input $&current, or less than the input itself"
     quit 1
   end
   let ratio_error[index] = abs(i(vm1) / current / 10 - 1) * 100

@@ -131,6 +131,18 @@ def window_mean(time, values, window):
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def own_current_ua(time, supply, reference, window):
+    """Mean supply current in a window less the reference sink's, which flows through the macro in power-down."""
+    return window_mean(time, supply - reference, window) * 1e6
+
+
+def settling_mv(time, values, instant, window):
+    """Distance of a node at an instant from its mean over a later window, in mV."""
+    if not window[0] > instant >= time[0]:
+        raise SpiceError(f"instant {instant * 1e9:.1f} ns is not before the window {window}")
+    return abs(float(np.interp(instant, time, values)) - window_mean(time, values, window)) * 1e3
+
+
 def tone_gain_db(time, vout, window):
     """Tone gain from the 2.4 GHz phasor of v(rfout) over a whole number of cycles."""
     cycles = math.floor((window[1] - window[0]) * rfbench.FREQUENCY)
@@ -197,6 +209,8 @@ def main():
 
     enable_edge = WRITE_ENABLE + PERIOD / 2
     ready_rise = crossing(time, ready, half, enable_edge)
+    if ready_rise is None:
+        sys.exit("tran: ready never rose after the enable")
     gains = [tone_gain_db(time, vout, window) for window in MEASURE_WINDOWS]
     figures = {
         "gain_db": min(gains),
@@ -204,11 +218,9 @@ def main():
         "gain_rewake_db": gains[1],
         "power_mw": window_mean(time, supply, POWER_WINDOW) * corner.vdd * 1e3,
         "pd_current_ua": window_mean(time, supply, PD_WINDOW) * 1e6,
-        # In power-down the reference sink still pulls its current through
-        # the macro's pd switch; the macro's own draw is the rest
-        "pd_own_current_ua": window_mean(time, supply - reference, PD_WINDOW) * 1e6,
+        "pd_own_current_ua": own_current_ua(time, supply, reference, PD_WINDOW),
         "wake_ns": (ready_rise - enable_edge) * 1e9,
-        "gate_at_ready_mv": abs(np.interp(ready_rise, time, gate) - window_mean(time, gate, POWER_WINDOW)) * 1e3,
+        "gate_at_ready_mv": settling_mv(time, gate, ready_rise, POWER_WINDOW),
         "code": result.code,
     }
     for name, value in figures.items():

@@ -86,3 +86,103 @@ cap high and cap low each cost about 0.5 dB. The trimmed error at ss is now
 0.45 dB. The input network stays centred, because moving it too took S11 at cap
 low to -7.9 dB. The budget's reach (code 15 at ss and cap high 0.3 dB above the
 target) is still missed by 0.45 dB.
+
+Trim reach, three attempts
+--------------------------
+The first circuit trimmed upward at every lock corner and stopped at code 15 at
+ss with 0.45 dB left. The target is code 15 at ss with cap high at least 0.3 dB
+above the typical S21 and code 0 at ff with cap low at least 0.3 dB below it,
+with every corner and crossing picking a code inside 1 to 14. Two things were
+wrong. M1 at 0.05 mA/um sat in velocity saturation, where gm grows only as
+about I^0.4, so with a matched input S21 followed the current as I^0.2 and the
+whole DAC span moved it by 0.9 dB. The MIM was 80% of the gate capacitance and
+nearly all of the output tank's, so both cap corners detuned both networks and
+cost about 0.85 dB between them.
+
+The three attempts ran on the schematic with the repaired bias chain (cascoded
+mirror, 40 kohm R_bias) in a width sweep of the core that is not kept in the
+project. Each table gives S21 at 27 C and 1.8 V at codes 0, 8 and 15, in dB
+against that circuit's own code 8 at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - tt
+     - ss, cap high
+     - ff, cap low
+     - ss, cap low
+     - ff, cap high
+   * - 1: M1 120 um, input retuned (Cex 12 x 12 um, Lg 9.5 nH, Ls 0.6 nH)
+     - -1.05 / 0 / +0.49
+     - -1.55 / -0.37 / +0.12
+     - -1.55 / -0.48 / +0.01
+     - not run
+     - not run
+   * - 2: M1 180 um, Cin 6.4 pF, output peak moved below 2.4 GHz with a lower Q (Ld 16 nH, Cs 15 x 15 um, R_damp 0.45 kohm)
+     - -1.12 / 0 / +0.54
+     - -1.63 / -0.41 / +0.19
+     - -1.04 / +0.11 / +0.66
+     - -1.61 / -0.36 / +0.24
+     - -1.10 / +0.04 / +0.60
+   * - 3: M1 240 um, Cex 6 x 6 um, Ls 0.35 nH (input real part under 50 ohm)
+     - -1.12 / 0 / +0.53
+     - -1.69 / -0.34 / +0.32
+     - -1.11 / +0.09 / +0.67
+     - -1.65 / -0.29 / +0.38
+     - -1.15 / +0.06 / +0.65
+
+Attempt 1 raised the trim's slope but left the detuning, so ss with cap high
+reached only +0.12 dB and ff with cap low saturated. Attempt 2 moved the output's
+peak below the carrier and lowered its Q. There a high MIM corner lowers the
+tank's peak but passes more of the drain swing through Cs, and the cap corners'
+cost fell to about 0.45 dB between them,
+but code 15 at ss with cap high still read only +0.19 dB. Attempt 3 moved M1
+close to weak inversion (0.0125 mA/um), where gm follows the current as about
+I^0.6, made M1's own capacitance four fifths of Ctot, and set the input's real
+part a little under 50 ohm, where S21 follows gm more steeply than the square
+root. It met the reach with S11 at -13.8 dB and NF 1.53 dB at tt.
+
+Fix: attempt 3, then retuned after the first extraction and with Cin back at
+3.2 pF (see below). The extracted trim tables are kept with the design review.
+
+Mirror ratio with a cascode replica
+-----------------------------------
+With M1 near weak inversion, a plain diode M3 at its own gate voltage would
+differ from M1 in drain voltage by 0.2 to 0.5 V, and the kit's drain-induced
+barrier lowering at L 0.15 moves a weak-inversion current by tens of percent
+for that. A cascode replica M4 (M2 / 10, gate at vdd) on top of M3 brought the
+error at code 15 to 2.1% at ss_cold and 2.6% at ss_hot. At ff_cold and code 0,
+though, it read 15.6% against the 15% limit. There nbias (0.81 V) sits only a
+few tens of millivolts above M1's drain, so M4 left saturation and pulled M3's
+drain 0.13 V below M1's.
+
+A narrower M2 (20 um) lowers M1's drain and gave 12.9%, but S21 fell by 1.7 dB
+and the trim reach was lost. Fix: M4 is twice M2 / 10 (8 um), which needs less
+gate voltage and stays nearer saturation. The mirror bench reads 12.2% at
+ff_cold and code 0 and at most 4.6% elsewhere on the schematic.
+
+Gate settling with a 6.4 pF DC block
+------------------------------------
+Attempt 3 doubled Cin to 6.4 pF, and R_bias went to 40 kohm for its noise. The
+gate charges Cin through R_bias, so its time constant grew to about 270 ns. In
+the transient at tt, with the blocks extracted, the gate was still 4.4 mV from
+its final value when ready rose, the tone gain read 0.39 dB below the sp bench,
+and 150 ns after power-down the macro still drew 10 uA of its own.
+
+Fix: Cin is 3.2 pF again, with Lg retuned. The gate is 0.22 mV from its final
+value when ready rises, the tone gain is within 0.09 dB of sp, and the macro's
+own power-down current is 0.6 uA.
+
+First extraction
+----------------
+The first extracted sp run read 15.48 dB at tt and code 8 against 16.33 dB on the
+schematic, so trim_target failed by 0.85 dB and the trim at tt saturated at
+code 15. The extraction put 44 fF on the gate and 40 fF on the drain. Magic's
+extraction also adds the metal4 to metal3 overlap under each MIM top plate, about
+5% of each MIM, in parallel with the device. Together they tuned both networks
+down in frequency.
+
+Fix: the lumped inductors were retuned on the extracted netlist (Ls from 0.35 to
+0.3 nH, Ld from 16 to 14 nH, and Lg from 9.5 to 9 nH, back to 9.5 nH once Cin
+was halved), and the trim target was taken again from the extracted typical S21.

@@ -49,7 +49,7 @@ def sweep_plot(runs, output):
     stability.set_ylabel("Rollett K")
     stability.legend(fontsize=7)
     stability.grid(True, linewidth=0.3)
-    figure.suptitle("lagoon-gain, trimmed code, schematic", fontsize=10)
+    figure.suptitle("lagoon-gain, trimmed code, core, mirror and DAC extracted", fontsize=10)
     figure.tight_layout()
     figure.savefig(output / "sparameters.png", dpi=80)
 
@@ -65,7 +65,7 @@ def trim_plot(runs, output):
     axis.axhspan(target - 1, target + 1, color="grey", alpha=0.15, label="within 1.0 dB")
     axis.set_xlabel("trim code")
     axis.set_ylabel("S21 at 2.4 GHz (dB)")
-    axis.set_title("Trim table at 27 C and 1.8 V, schematic", fontsize=10)
+    axis.set_title("Trim table at 27 C and 1.8 V, core, mirror and DAC extracted", fontsize=10)
     axis.legend(fontsize=7)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -9,8 +9,8 @@ xpd pd iref nbias vdd vss lna_pd
 * off-chip of the drawn core
 xlg lg_in gate ind_q15 inductance=9.5n
 xls source vss ind_q15 inductance=0.3n
-* Ld with the output match peaks the output above 2.4 GHz, so the MIM
-* corners' pull on the output offsets their pull on the input
+* Ld with the output match peaks the output near 2.1 GHz, below the
+* carrier, where the MIM corners' pull on the tank and on Cs nearly cancel
 xld vdd drain ind_q15 inductance=14n
 
 * Estimated loads inside each drawn block, included by the benches only

@@ -21,7 +21,8 @@ the trim current (gm ~ I^0.6) instead of saturating, and
 Vgs near 0.75 V leaves the DAC stack headroom at 1.71 V.} 520 -300 0 0 0.2 0.2 {}
 T {M2: 40 um in 20 fingers, L 0.15.
 Narrow enough that its drain adds little to the tank,
-wide enough that Vgs2 keeps about 0.75 V across M1.} 880 -300 0 0 0.2 0.2 {}
+wide enough that Vgs2 keeps 0.5 to 0.8 V across M1,
+ample for M1 near weak inversion.} 880 -300 0 0 0.2 0.2 {}
 T {Cascode gate: 1 kohm from vdd and 2 x 20 x 20 um
 (1.6 pF), so the gate stays an AC ground
 when vdd moves on the supply feed.} 1240 -300 0 0 0.2 0.2 {}
@@ -31,9 +32,10 @@ Q is near 1.2, so the MIM corners move the output
 by tenths of a dB, not dB.} 1600 -300 0 0 0.2 0.2 {}
 T {Output match: series Cs 15 x 15 um (0.46 pF) and
 shunt Cp 6 x 6 um (0.08 pF, with the 100 fF load).
-The output peaks above 2.4 GHz, so a high MIM corner
-lifts the output as much as it detunes the input, and
-the cap corners cost under 0.1 dB at code 8.} 2000 -300 0 0 0.2 0.2 {}
+With Ld the output peaks near 2.1 GHz, below the carrier.
+There a high MIM corner lowers the peak but passes more
+of the drain swing through Cs, and the two nearly cancel:
+the cap corners move S21 by under 0.05 dB at code 8.} 2000 -300 0 0 0.2 0.2 {}
 T {vdd decoupling: 23 x 30 x 30 um = 42 pF.
 Puts the resonance with the 0.5 nH feed near
 1.1 GHz, far below the carrier.} 2400 -300 0 0 0.2 0.2 {}

@@ -41,3 +41,42 @@ def test_changes_in_either_order():
 def test_overlapping_edges_refused():
     with pytest.raises(ValueError, match="overlaps"):
         tran.level_wave([(100e-9, 1), (100.1e-9, 0)])
+
+
+# Power-down and settling figures
+
+def ramp(start, stop, count=200):
+    return tran.np.linspace(start, stop, count)
+
+
+def test_own_current_known_answer():
+    time = ramp(0, 100e-9)
+    supply = tran.np.full_like(time, 52.5e-6)
+    reference = tran.np.full_like(time, 50.0e-6)
+    assert tran.own_current_ua(time, supply, reference, (20e-9, 80e-9)) == pytest.approx(2.5, rel=1e-6)
+
+
+def test_own_current_keeps_the_sign():
+    # a reference larger than the supply current reads negative, never folded
+    time = ramp(0, 100e-9)
+    supply = tran.np.full_like(time, 48e-6)
+    reference = tran.np.full_like(time, 50e-6)
+    assert tran.own_current_ua(time, supply, reference, (20e-9, 80e-9)) == pytest.approx(-2.0, rel=1e-6)
+
+
+def test_settling_known_answer_both_ways():
+    time = ramp(0, 1e-6, 1001)
+    rising = 0.75 - 0.01 * tran.np.exp(-time / 100e-9)
+    falling = 0.75 + 0.01 * tran.np.exp(-time / 100e-9)
+    expected = 10 * tran.np.exp(-3)  # mV, 300 ns after the start
+    for wave in (rising, falling):
+        assert tran.settling_mv(time, wave, 300e-9, (900e-9, 1e-6)) == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_refuses_bad_input():
+    time = ramp(0, 1e-6, 1001)
+    wave = tran.np.zeros_like(time)
+    with pytest.raises(tran.SpiceError, match="not before the window"):
+        tran.settling_mv(time, wave, 950e-9, (900e-9, 1e-6))
+    with pytest.raises(tran.SpiceError, match="too few time points"):
+        tran.settling_mv(time[:5], wave[:5], 1e-9, (900e-9, 1e-6))
