@@ -74,9 +74,7 @@ def main():
         sys.exit(f"core: {error}")
     rfbench.run_log(session, corner, "ngspice.log")
 
-    print(f"noise at {rfbench.FREQUENCY / 1e9:g} GHz, largest shares first:")
-    for line in contributions:
-        print("  " + line)
+    rfbench.print_noise_table(contributions)
     figures = {
         "nf_db": nf_db,
         "s21_db": rf.db20(rf.at_frequency(freqs, s["S_2_1"], rfbench.FREQUENCY)),

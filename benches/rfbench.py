@@ -249,5 +249,11 @@ def noise_figure(session):
     return figure, rf.contribution_table(devices, output_psd)
 
 
+def print_noise_table(contributions, condition=""):
+    print(f"noise at {FREQUENCY / 1e9:g} GHz{condition}, largest shares first:")
+    for line in contributions:
+        print("  " + line)
+
+
 def run_log(session, corner, name):
     (corner.folder / name).write_text("\n".join(session.log) + "\n")

@@ -83,9 +83,7 @@ def main():
         sys.exit(f"sp: {error}")
     rfbench.run_log(session, corner, "ngspice.log")
 
-    print(f"noise at {rfbench.FREQUENCY / 1e9:g} GHz, code {result.code}, largest shares first:")
-    for line in contributions:
-        print("  " + line)
+    rfbench.print_noise_table(contributions, f", code {result.code}")
 
     figures = dict(trimmed)
     figures["code"] = result.code
