@@ -118,7 +118,7 @@ ngspice 45 with libngspice, xschem, Magic, netgen and KLayout (which the sign-of
 runs for DRC and LVS), Yosys with read_slang, Icarus Verilog, the SKY130 kit
 (sky130A) under $PDK_ROOT and Python 3.11 or newer. The Makefile makes a virtual
 environment in .venv and installs the lagoon_gain package there; `.ci/run`
-checks the tools, installs what is missing and runs `make check`. @CI_TIME@
+checks the tools, installs what is missing and runs `make check`. On a fresh clone with an empty HOME on 8 cores, `.ci/run` took 10 minutes (601 s), of which `signoff run signoff/lna.toml` took about 8.
 
 One bench at one corner, while working:
 
