@@ -1,12 +1,12 @@
 # lna_dac layout: common-centroid unit row, switch row below, code inverters at the side
 
-# --- sizes that may change -------------------------------------------------
+# Sizes that may change
 # MDUMP copies the mirror device M3: total width and number of fingers
 set MDUMP_W  24
 set MDUMP_NF 12
 set DUMMY_W  12     ;# a dummy is drawn like a unit (W = 12, nf = 2)
 
-# --- helpers ---------------------------------------------------------------
+# Helpers
 snap internal
 drc off
 load lna_dac
@@ -92,7 +92,7 @@ proc label_port {name layer x1 y1 x2 y2} {
     port make
 }
 
-# --- the unit row: one line per slot, left to right --------------------------
+# The unit row: one line per slot, left to right
 # unit NAME W : MU<b>_<k> is a unit of bit b, MREF_<k> a quarter of MREF (all nf = 2)
 # Common-centroid order, mirror-symmetric about the middle slot (MU0_0):
 #   A R A B C B A R A D A R A B C B A R A   (A bit 3, B bit 2, C bit 1, D bit 0, R ref)
@@ -118,7 +118,7 @@ unit MU3_6  12
 unit MREF_3 12
 unit MU3_7  12
 
-# --- geometry (um) -----------------------------------------------------------
+# Geometry (um)
 set colp  2.29          ;# column pitch of an L = 2 device (finger + contact)
 set pitch 5.5           ;# slot pitch
 set gapc  [expr {$pitch - 2 * $colp}]   ;# outer column to outer column of neighbours
@@ -161,7 +161,7 @@ set yC2 {}
 foreach v $yC { lappend yC2 [expr {$v + $Y0}] }
 set yC $yC2
 
-# --- n-well and its ring around the main array --------------------------------
+# N-well and its ring around the main array
 R nwell [expr {$xRL - 0.35}] [expr {$yRB - 0.35}] [expr {$xRR + 0.35}] [expr {$yRT + 0.35}]
 ring $xRL $yRB $xRR $yRT nsd nsc 1
 # ring to the vdd sheet
@@ -170,7 +170,7 @@ for {set x [expr {$xRL + 1.5}]} {$x < $xRR - 1.0} {set x [expr {$x + 5.0}]} {
     V2 $x $yRT
 }
 
-# --- the PMOS row -----------------------------------------------------------------
+# The PMOS row
 # gencell's w is the width of one finger (the device's W is w * nf).
 # An L = 2, topc device with finger width wf has its origin at
 # (x, yG - 0.14 - wf/2): diffusion top at yG - 0.32, gate contacts at yG.
@@ -294,7 +294,7 @@ hline $yNL $xsw0 $xNend
 # vdd sheet on metal3 over the row
 R m3 [expr {$xRL - 0.2}] [expr {$ybot + 0.2}] [expr {$xRR + 0.2}] [expr {$yRT + 0.2}]
 
-# --- the side: code inverters --------------------------------------------------
+# The side: code inverters
 set xSL [expr {$xRR + 2.5}]             ;# side rings, left centre line
 set px  2.0
 set xcol {}
@@ -355,7 +355,7 @@ for {set j 0} {$j < 8} {incr j} {
     }
 }
 
-# --- MDUMP: MDUMP_NF devices of MDUMP_W / MDUMP_NF, gate and drain on dump ------
+# MDUMP: MDUMP_NF devices of MDUMP_W / MDUMP_NF, gate and drain on dump
 set wfd [expr {double($MDUMP_W) / $MDUMP_NF}]
 set xM0 [expr {$xSR + 1.5}]                 ;# its p-tap ring, left centre line
 set yMb [expr {$yDL - 1.2}]                 ;# diffusion bottom
@@ -398,7 +398,7 @@ for {set b 0} {$b < 4} {incr b} {
 netlabel base m2 [expr {$xA - 7 * $colp}] $yBL
 netlabel dump m2 [expr {$xsw0 + 0.2}] $yDL
 
-# --- ports, in the schematic's order ------------------------------------------
+# Ports, in the schematic's order
 label_port iref  metal2 $xIL [expr {$yG - 0.25}] [expr {$xIL + 1.0}] [expr {$yG + 0.25}]
 label_port nbias metal2 [expr {$xNend - 1.0}] [expr {$yNL - 0.2}] $xNend [expr {$yNL + 0.2}]
 for {set b 0} {$b < 4} {incr b} {
@@ -408,9 +408,8 @@ for {set b 0} {$b < 4} {incr b} {
 label_port vdd metal3 [expr {$xRL}] [expr {$yRT - 0.5}] [expr {$xRL + 2.0}] [expr {$yRT + 0.2}]
 label_port vss metal2 [expr {$xM0 - 0.1}] [expr {$yVL - 0.2}] [expr {$xM0 + 0.9}] [expr {$yVL + 0.2}]
 
-# --- write ------------------------------------------------------------------------
+# Write
 select top cell
-puts "lna_dac bbox (um): [box values]"
 save lna_dac
 writeall force
 gds write ../lna_dac.gds
