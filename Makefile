@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BENCH ?= sp
 CORNER ?= tt
 
-.PHONY: all build netlists ctrl layout venv test bench signoff check decoupling-check crossing-runs dac-compliance plots clean
+.PHONY: all build netlists ctrl layout venv test bench signoff check decoupling-check crossing-runs dac-compliance plots clean logic flow
 
 all: build
 
@@ -126,3 +126,12 @@ plots: venv layout
 
 clean:
 	rm -rf build
+
+# lna_ctrl's testbench and reset test in Icarus, the reset test on the netlist too
+logic: ctrl
+	mkdir -p build/logic
+	SIGNOFF_DIR=$(CURDIR)/build/logic $(PYTHON) benches/logic.py
+
+# lna_ctrl through the stock OpenROAD flow, with its slack at the slow and fast corners
+flow:
+	flow/run_flow.sh build/flow

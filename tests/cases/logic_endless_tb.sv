@@ -1,0 +1,5 @@
+// Never finishes
+module logic_endless_tb;
+    logic clk = 1'b0;
+    always #1 clk = ~clk;
+endmodule
