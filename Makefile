@@ -13,11 +13,11 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BENCH ?= sp
 CORNER ?= tt
 
-.PHONY: all build netlists ctrl layout venv test bench signoff check decoupling-check crossing-runs dac-compliance plots clean logic flow
+.PHONY: all build netlists ctrl layout model model-sweep venv test bench signoff check decoupling-check crossing-runs dac-compliance plots clean logic flow
 
 all: build
 
-build: netlists ctrl layout
+build: netlists ctrl layout model
 
 venv: $(VENV)/.installed
 
@@ -49,6 +49,13 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
 	test -s $@ || { tail -n 20 build/layout/$*/magic.log; echo "magic wrote no $@"; exit 1; }
+
+# Verilog-A model, compiled by OpenVAF for ngspice
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 ctrl: build/ctrl/lna_ctrl.spice
 
@@ -119,9 +126,21 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 plots: venv layout
 	$(VENV)/bin/pip install --quiet -e '.[plot]'
-	$(VENV)/bin/python scripts/plot_results.py build/signoff/lna/spec/sp doc/plots
+	$(VENV)/bin/python scripts/plot_results.py build/signoff/lna/spec build/model/sweep.csv doc/plots
 	for cell in $(DRAWN); do \
 	  $(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
+
+# Touchstone files of the trimmed LNA at the sign-off corners, from the sp runs
+# of the last sign-off
+TOUCHSTONE_CORNERS := tt ss_hot ss_cold ff_cold
+
+.PHONY: touchstone
+touchstone:
+	mkdir -p build/touchstone
+	for corner in $(TOUCHSTONE_CORNERS); do \
+	  $(PYTHON) scripts/touchstone.py build/signoff/lna/spec/sp/$$corner/s_parameters.csv \
+	    build/touchstone/lna_$$corner.s2p || exit 1; \
 	done
 
 clean:

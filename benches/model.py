@@ -1,0 +1,546 @@
+#!/usr/bin/env python3
+"""model testbench: the Verilog-A model's parameters from block runs, its S21 beside the transistors', and IIP3."""
+
+import argparse
+import csv
+import json
+import math
+import sys
+
+import numpy as np
+
+import rfbench
+from lagoon_gain import linearity, rf
+from lagoon_gain.linearity import LinearityError
+from lagoon_gain.spice import Session, SpiceError
+from lagoon_gain.trim import TrimError
+
+OSDI = rfbench.ROOT / "build/model/lna.osdi"
+OMEGA = 2 * math.pi * rfbench.FREQUENCY
+CORE_PORTS = ("rfin", "lg_in", "gate", "source", "drain", "rfout")
+
+# Two-tone record: tones 10 MHz apart, so 100 ns holds whole periods of both
+# tones and of both IM3 products
+TONES = (2.40e9, 2.41e9)
+PRODUCTS = (2.39e9, 2.42e9)
+TONE_RAMP = 5e-9
+TWO_TONE_SETTLE = 10e-9
+TWO_TONE_RECORD = 100e-9
+
+# Compression staircase at 2.4 GHz: each step settles for 6 periods and is read
+# over the next 12, so every step starts at a zero crossing. The steps are far
+# shorter than the gate bias's own time constant, so the P1dB found is the one
+# at a fixed bias.
+STAIRCASE_DBM = [-40.0 + 2.5 * step for step in range(17)]
+STEP_SETTLE = 2.5e-9
+STEP_READ = 5e-9
+
+# Transient accuracy: the IM3 products sit 60 dB or more under the tones, while
+# the staircase needs only its fundamentals
+TWO_TONE_STEP = 4e-12
+TWO_TONE_OPTIONS = "reltol=1e-5 abstol=1e-14 vntol=1e-8"
+STAIRCASE_STEP = 10e-12
+
+
+def tran_options(session, options):
+    for option in options.split():
+        session.command(f"option {option}")
+
+
+# Deck parts
+
+def core_lines(core_netlist, loads):
+    return f".include {core_netlist}\n.include {loads}\n"
+
+
+def wire_lines():
+    """The estimated wires between the blocks, as lna_analog holds them, with vss at ground."""
+    lines = [line for line in (rfbench.ROOT / "spice/lna_analog.spice").read_text().splitlines()
+             if line.startswith("cw_")]
+    if not lines:
+        sys.exit("model: lna_analog.spice holds no cw_ wire capacitors")
+    return "\n".join(line.replace(" vss ", " 0 ") for line in lines) + "\n"
+
+
+def inductor_lines():
+    lines = [line.split() for line in (rfbench.ROOT / "spice/lna_analog.spice").read_text().splitlines()
+             if line.split()[:1] in (["xlg"], ["xls"], ["xld"])]
+    if len(lines) != 3:
+        sys.exit("model: lna_analog.spice does not hold exactly xlg, xls and xld")
+    return {words[0][1:]: words[3:] for words in lines}
+
+
+def code_drivers():
+    text = ".param bit0=0 bit1=0 bit2=0 bit3=1\n"
+    for bit in range(4):
+        text += f"vbit{bit} in{bit} 0 {{bit{bit}*vdd}}\n"
+        text += rfbench.driver(f"buf{bit}", f"in{bit}", f"code{bit}")
+    text += "vpdin inpd 0 0\n" + rfbench.driver("bufpd", "inpd", "pd")
+    return text
+
+
+def bias_deck(corner):
+    """Mirror, DAC and switch with their loads, and a current probe at the gate port."""
+    text = "lagoon-gain bias chain block run\n" + rfbench.includes(corner)
+    text += rfbench.surroundings() + code_drivers() + wire_lines()
+    text += """
+xmirror nbias gate vdd 0 lna_mirror
+xdac iref nbias code0 code1 code2 code3 vdd 0 lna_dac
+xpd pd iref nbias vdd 0 lna_pd
+xmirror_loads nbias gate 0 lna_mirror_loads
+xdac_loads iref nbias 0 lna_dac_loads
+
+* AC probe at the gate port, carrying no DC
+iprobe 0 gate dc 0 ac 1
+.end
+"""
+    path = corner.folder / "bias_block.sp"
+    path.write_text(text)
+    return path
+
+
+def inductor_deck(corner):
+    text = "lagoon-gain lumped inductors block run\n"
+    text += f".include {rfbench.ROOT / 'spice/ind_q15.spice'}\n"
+    for name, rest in inductor_lines().items():
+        text += f"v{name} t{name} 0 dc 0 ac 1\nx{name} t{name} 0 {' '.join(rest)}\n"
+    text += ".end\n"
+    path = corner.folder / "inductor_block.sp"
+    path.write_text(text)
+    return path
+
+
+def core_deck(corner, core_netlist, loads, name):
+    """lna_core with a voltage source on every port; .params set each port's DC and AC."""
+    text = f"lagoon-gain core block run\n.include {corner.header}\n" + core_lines(core_netlist, loads)
+    text += ".param vsup=1.8 vg=0.5 vs=0 vd=1.8\n"
+    text += "".join(f".param ac_{port}=0\n" for port in CORE_PORTS)
+    dc = {"rfin": "0", "lg_in": "{vg}", "gate": "{vg}", "source": "{vs}", "drain": "{vd}", "rfout": "0"}
+    for port in CORE_PORTS:
+        text += f"v{port} {port} 0 dc {dc[port]} ac {{ac_{port}}}\n"
+    text += """vvdd vdd 0 {vsup}
+xcore rfin lg_in gate source drain rfout vdd 0 lna_core
+xcore_loads rfin lg_in gate source drain rfout 0 lna_core_loads
+
+* drain port current as a voltage, for .noise
+hsense sense 0 vdrain 1
+.end
+"""
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def core_two_tone_deck(corner, core_netlist, loads, bias, amplitude):
+    text = f"lagoon-gain core two-tone\n.include {corner.header}\n" + core_lines(core_netlist, loads)
+    text += f"""
+vrfin rfin 0 0
+vlg_in lg_in 0 {bias['vg']:.9g}
+{emf_lines([(TONES[0], amplitude), (TONES[1], amplitude)]).splitlines()[0].replace("bemf emf 0", "bgate gate tone")}
+vgate tone 0 {bias['vg']:.9g}
+vsource source 0 {bias['vs']:.9g}
+vdrain drain 0 {bias['vd']:.9g}
+vrfout rfout 0 0
+vvdd vdd 0 {bias['vsup']:.9g}
+xcore rfin lg_in gate source drain rfout vdd 0 lna_core
+xcore_loads rfin lg_in gate source drain rfout 0 lna_core_loads
+.end
+"""
+    path = corner.folder / "core_two_tone.sp"
+    path.write_text(text)
+    return path
+
+
+def emf_lines(tones):
+    """A 50 ohm source of sine tones [(frequency, peak volts)] into rfin, and a 50 ohm load.
+
+    The tones rise under a raised-cosine envelope. A tone switched on at full
+    amplitude charges Cin through R_bias (about 130 ns), and that tail mixes
+    into the IM3 bins of a 100 ns record.
+    """
+    ramp = f"(time < {TONE_RAMP:.3e} ? 0.5 * (1 - cos(pi * time / {TONE_RAMP:.3e})) : 1)"
+    terms = " + ".join(f"{volts:.9e} * sin(2 * pi * {frequency:.6e} * time)" for frequency, volts in tones)
+    return f"bemf emf 0 v = {ramp} * ({terms})\nrsource emf rfin 50\nrload rfout 0 50\n"
+
+
+def staircase_lines():
+    points = []
+    for step, dbm in enumerate(STAIRCASE_DBM):
+        start = step * (STEP_SETTLE + STEP_READ)
+        volts = linearity.source_volts(dbm)
+        points += [(start, volts), (start + STEP_SETTLE + STEP_READ - 1e-12, volts)]
+    wave = "pwl(" + " ".join(f"{t:.9e} {v:.9e}" for t, v in points) + ")"
+    return (f"vlevel level 0 {wave}\n"
+            f"bemf emf 0 v = v(level) * sin(2 * pi * {rfbench.FREQUENCY:.6e} * time)\n"
+            "rsource emf rfin 50\nrload rfout 0 50\n")
+
+
+def transistor_tran_deck(corner, code, source, name):
+    text = f"lagoon-gain {name}\n" + rfbench.includes(corner)
+    text += code_drivers().replace(".param bit0=0 bit1=0 bit2=0 bit3=1",
+                                   " ".join([".param"] + [f"bit{bit}={(code >> bit) & 1}" for bit in range(4)]))
+    text += rfbench.surroundings() + source
+    text += "xdut rfin rfout vdd 0 iref code0 code1 code2 code3 pd lna_analog\n.end\n"
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def model_card(parameters):
+    words = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    return f".model lna_model lna_va {words}\n"
+
+
+def model_deck(corner, parameters, source=None, name="model_sp"):
+    text = "lagoon-gain Verilog-A model\n" + model_card(parameters)
+    text += "nlna rfin rfout 0 lna_model\ncpadin rfin 0 100f\ncpadout rfout 0 100f\n"
+    if source is None:
+        text += "vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nvport2 rfout 0 dc 0 ac 0 portnum 2 z0 50\n"
+    else:
+        text += source
+    text += ".end\n"
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+# Block runs
+
+def bias_run(session, corner, code):
+    session.load(bias_deck(corner))
+    rfbench.configure(session, code, corner.temp, corner.vdd)
+    session.command("op")
+    gate = float(session.vector("gate").real[0])
+    session.command(f"ac lin 1 {rfbench.FREQUENCY} {rfbench.FREQUENCY}")
+    admittance = 1.0 / complex(session.vector("gate")[0])
+    if admittance.real <= 0:
+        raise SpiceError(f"the bias network's conductance at the gate is {admittance.real:g} S")
+    return gate, admittance
+
+
+def inductor_run(session, corner):
+    session.load(inductor_deck(corner))
+    session.command(f"ac lin 1 {rfbench.FREQUENCY} {rfbench.FREQUENCY}")
+    values = {}
+    for name in inductor_lines():
+        impedance = 1.0 / -complex(session.vector(f"i(v{name})")[0])
+        if impedance.real <= 0 or impedance.imag <= 0:
+            raise SpiceError(f"{name} reads {impedance:.4g} ohm at 2.4 GHz")
+        values[name] = (impedance.imag / OMEGA, impedance.real)
+    return values
+
+
+def core_bias(session, gate, vsup, inductors):
+    """Port DC of the core: the drain current through Ls and Ld moves the source and the drain."""
+    source, drain = 0.0, vsup
+    for _ in range(3):
+        for name, value in (("vg", gate), ("vs", source), ("vd", drain), ("vsup", vsup)):
+            session.command(f"alterparam {name}={value:.9g}")
+        session.command("reset")
+        session.command("op")
+        current = -float(session.vector("i(vdrain)").real[0])
+        source = current * inductors["ls"][1]
+        drain = vsup - current * inductors["ld"][1]
+    return {"vg": gate, "vs": source, "vd": drain, "vsup": vsup, "id": current}
+
+
+def y_matrix(session):
+    """Admittance matrix of the core's six RF ports at 2.4 GHz, current into each port."""
+    matrix = np.zeros((len(CORE_PORTS), len(CORE_PORTS)), dtype=complex)
+    for column, driven in enumerate(CORE_PORTS):
+        for port in CORE_PORTS:
+            session.command(f"alterparam ac_{port}={1 if port == driven else 0}")
+        session.command("reset")
+        session.command(f"ac lin 1 {rfbench.FREQUENCY} {rfbench.FREQUENCY}")
+        for row, port in enumerate(CORE_PORTS):
+            matrix[row, column] = -complex(session.vector(f"i(v{port})")[0])
+    return matrix
+
+
+def drain_noise(session):
+    """PSD of the drain port's short-circuit noise current, A^2/Hz."""
+    session.command(f"noise v(sense) vgate lin 1 {rfbench.FREQUENCY} {rfbench.FREQUENCY} 1")
+    value, kind = session.vector_with_type("onoise_spectrum")
+    return float(value[0]) ** 2 if kind == 5 else float(value[0])
+
+
+def model_parameters(y, noise_psd, temp, bias_admittance, inductors):
+    """The Verilog-A model's parameters from the core's port admittances and the other block runs.
+
+    A reciprocal branch between ports i and j is -Y[i, j]. The drain row less
+    the gate-drain branch gives the drain's transconductances, the source row
+    the source's. What each of the source's and drain's rows holds beyond its
+    branches and controlled currents is that port's shunt to ground, so the
+    model's admittances equal the core's at 2.4 GHz.
+    """
+    port = {name: position for position, name in enumerate(CORE_PORTS)}
+
+    def entry(a, b):
+        return y[port[a], port[b]]
+
+    def row(a):
+        return y[port[a]].sum()
+
+    gate_source = -entry("gate", "source")
+    gate_drain = -entry("gate", "drain")
+    drain_source = -entry("source", "drain")
+    drain_gm = entry("drain", "gate") + gate_drain
+    drain_gmb = -entry("drain", "source") - drain_gm - drain_source
+    source_gm = -entry("source", "gate") - gate_source
+    drain_shunt = row("drain") + drain_gmb
+    source_shunt = row("source")
+    gate_shunt = row("gate") + bias_admittance
+
+    thermal = 4 * rfbench.BOLTZMANN * (temp + rf.KELVIN_OFFSET)
+    channel = noise_psd - thermal * drain_shunt.real
+    if drain_gm.real <= 0 or channel <= 0:
+        raise SpiceError(f"core reads gm {drain_gm.real:g} S and channel noise {channel:g} A^2/Hz")
+    parameters = {
+        "c_in": -entry("rfin", "lg_in").imag / OMEGA,
+        "c_rfin": row("rfin").imag / OMEGA,
+        "c_lg_in": row("lg_in").imag / OMEGA,
+        "l_g": inductors["lg"][0], "r_g": inductors["lg"][1],
+        "l_s": inductors["ls"][0], "r_s": inductors["ls"][1],
+        "l_d": inductors["ld"][0], "r_d": inductors["ld"][1],
+        "c_gs": gate_source.imag / OMEGA,
+        "g_gs": gate_source.real,
+        "c_gate": gate_shunt.imag / OMEGA,
+        "g_bias": gate_shunt.real,
+        "c_gd": gate_drain.imag / OMEGA,
+        "gm": drain_gm.real,
+        "c_m": drain_gm.imag / OMEGA,
+        "gm_source": source_gm.real,
+        "c_m_source": source_gm.imag / OMEGA,
+        "gmb": drain_gmb.real,
+        "gamma": channel / (thermal * drain_gm.real),
+        "g_source": source_shunt.real,
+        "c_source": source_shunt.imag / OMEGA,
+        "g_ds": drain_source.real,
+        "c_d": drain_shunt.imag / OMEGA,
+        "g_d": drain_shunt.real,
+        "c_s": -entry("drain", "rfout").imag / OMEGA,
+        "c_p": row("rfout").imag / OMEGA,
+    }
+    for name in ("c_in", "c_gs", "g_gs", "c_gate", "g_bias", "gm_source", "c_rfin", "c_lg_in",
+                 "c_source", "g_ds", "c_d", "g_d", "c_s", "c_p"):
+        if parameters[name] < 0:
+            raise SpiceError(f"model parameter {name} reads {parameters[name]:g} from the core's ports")
+    return parameters
+
+
+def leftover(y, parameters):
+    """Largest port admittance that the model's branches leave out, as a share of gm."""
+    kept = {("rfin", "lg_in"), ("gate", "source"), ("gate", "drain"), ("drain", "rfout"), ("drain", "source")}
+    largest = 0.0
+    for i, a in enumerate(CORE_PORTS):
+        for j, b in enumerate(CORE_PORTS):
+            if i != j and (a, b) not in kept and (b, a) not in kept:
+                largest = max(largest, abs(y[i, j]))
+    return largest / parameters["gm"]
+
+
+def model_noise_shares(session):
+    """Each of the model's noise sources as a share of its output noise, from the last .noise run."""
+    total = float(session.vector("onoise_spectrum")[0].real) ** 2
+    prefix = "onoise_nlna_"
+    shares = {}
+    for name in session.vector_names():
+        if name.startswith(prefix):
+            shares[name[len(prefix):]] = 100 * float(session.vector(name)[0].real) ** 2 / total
+    if not shares:
+        raise SpiceError("the model's .noise run names none of its noise sources")
+    return dict(sorted(shares.items(), key=lambda item: -item[1]))
+
+
+# Transient measurements
+
+def staircase(session, corner, code):
+    session.load(transistor_tran_deck(corner, code, staircase_lines(), "compression"))
+    session.command(f"option temp={corner.temp}")
+    session.command("save rfout xdut.gate xdut.source")
+    stop = len(STAIRCASE_DBM) * (STEP_SETTLE + STEP_READ)
+    session.command(f"tran {STAIRCASE_STEP} {stop} 0 {STAIRCASE_STEP}")
+    time = session.vector("time").real
+    out = session.vector("rfout").real
+    vgs = session.vector("xdut.gate").real - session.vector("xdut.source").real
+    outputs = []
+    for step, dbm in enumerate(STAIRCASE_DBM):
+        start = step * (STEP_SETTLE + STEP_READ) + STEP_SETTLE
+        phasor = linearity.phasors(time, out, [rfbench.FREQUENCY], start, start + STEP_READ)[0]
+        outputs.append(linearity.dbm_from_volts(phasor))
+        if step == 0:
+            gate = linearity.phasors(time, vgs, [rfbench.FREQUENCY], start, start + STEP_READ)[0]
+            gate_per_volt = abs(gate) / linearity.source_volts(dbm)
+    return outputs, gate_per_volt
+
+
+def two_tone_products(session, node):
+    time = session.vector("time").real
+    values = session.vector(node).real
+    start = TWO_TONE_SETTLE
+    return linearity.phasors(time, values, [*TONES, *PRODUCTS, sum(TONES)], start, start + TWO_TONE_RECORD)
+
+
+def two_tone_dbm(found):
+    """Mean power of the two tones and of the two IM3 products, dBm."""
+    def mean_dbm(pair):
+        return 10 * math.log10(np.mean([10 ** (linearity.dbm_from_volts(v) / 10) for v in pair]))
+    return mean_dbm(found[0:2]), mean_dbm(found[2:4])
+
+
+def two_tone_source(dbm):
+    volts = linearity.source_volts(dbm)
+    return emf_lines([(TONES[0], volts), (TONES[1], volts)])
+
+
+def run_two_tone(session, deck, temp, node):
+    session.load(deck)
+    session.command(f"option temp={temp}")
+    tran_options(session, TWO_TONE_OPTIONS)
+    session.command(f"save {node}")
+    session.command(f"tran {TWO_TONE_STEP} {TWO_TONE_SETTLE + TWO_TONE_RECORD} 0 {TWO_TONE_STEP}")
+    return two_tone_products(session, node)
+
+
+def core_curvature(session, corner, bias, levels, gate_per_volt):
+    """gm2 and gm3 from the schematic core driven at its gate by the two tones each level puts there."""
+    schematic = rfbench.ROOT / "build/xschem/lna_core.spice"
+    estimate = rfbench.ROOT / "spice/loads/lna_core.spice"
+    for path in (schematic, estimate):
+        if not path.is_file():
+            raise SpiceError(f"missing {path}")
+    amplitudes, currents, coefficients, quadratic = [], [], [], []
+    for dbm in levels:
+        amplitude = gate_per_volt * linearity.source_volts(dbm)
+        deck = core_two_tone_deck(corner, schematic, estimate, bias, amplitude)
+        found = run_two_tone(session, deck, corner.temp, "i(vdrain)")
+        amplitudes.append(amplitude)
+        currents.append(found)
+        coefficients.append(linearity.cubic_coefficient(amplitude, found[0], found[1], found[2]))
+        quadratic.append(linearity.quadratic_coefficient(amplitude, found[0], found[1], found[4]))
+    im3_db = [20 * math.log10(abs(found[2])) for found in currents]
+    slope = float(np.polyfit([20 * math.log10(a) for a in amplitudes], im3_db, 1)[0])
+    if abs(slope - 3.0) > linearity.SLOPE_TOLERANCE:
+        raise LinearityError(f"core IM3 slope {slope:.2f}, outside 3.0 +- {linearity.SLOPE_TOLERANCE}")
+    # least squares on the products themselves, so the top level weighs most
+    cubes = np.array(amplitudes) ** 3
+    squares = np.array(amplitudes) ** 2
+    gm3 = float(np.sum(np.array(coefficients) * cubes**2) / np.sum(cubes**2))
+    gm2 = float(np.sum(np.array(quadratic) * squares**2) / np.sum(squares**2))
+    return gm2, gm3, slope
+
+
+def write_records(folder, parameters, levels, model_tones, transistor_tones, outputs):
+    """Parameters, two-tone points and the compression staircase, for the plots and the model sweep."""
+    (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    with (folder / "two_tone.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["source", "input_dbm", "fundamental_dbm", "im3_dbm"])
+        for source, tones in (("model", model_tones), ("transistors", transistor_tones)):
+            for level, (fundamental, im3) in zip(levels, tones):
+                writer.writerow([source, f"{level:.4f}", f"{fundamental:.4f}", f"{im3:.4f}"])
+    with (folder / "compression.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["input_dbm", "output_dbm"])
+        for level, output in zip(STAIRCASE_DBM, outputs):
+            writer.writerow([f"{level:.4f}", f"{output:.4f}"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--transistor-two-tone", choices=("tt", "always", "never"), default="tt",
+                        help="where the whole LNA's own two-tone runs beside the model's")
+    args = parser.parse_args()
+
+    corner = rfbench.corner_from_environment()
+    if not OSDI.is_file():
+        sys.exit(f"model: missing {OSDI}; run make model")
+    session = Session()
+    figures = {}
+    try:
+        rfbench.start(session)
+        session.command(f"osdi {OSDI}")
+
+        # transistors: trim at 27 C and 1.8 V, then S21 and NF at the corner
+        session.load(rfbench.analog_deck(corner))
+        table = rfbench.s21_table(session)
+        code = rfbench.pick_code(table).code
+        rfbench.configure(session, code, corner.temp, corner.vdd)
+        s21_transistors = rfbench.s21_at_carrier(session)
+        nf_transistors, _ = rfbench.noise_figure(session)
+
+        # block runs at the corner and the trimmed code
+        loads = rfbench.block_loads(corner)
+        gate, bias_admittance = bias_run(session, corner, code)
+        inductors = inductor_run(session, corner)
+        session.load(core_deck(corner, corner.netlist, loads, "core_block"))
+        session.command(f"option temp={corner.temp}")
+        bias = core_bias(session, gate, corner.vdd, inductors)
+        y = y_matrix(session)
+        noise_psd = drain_noise(session)
+        parameters = model_parameters(y, noise_psd, corner.temp, bias_admittance, inductors)
+
+        # compression of the transistors, then the cubic term from the schematic core
+        outputs, gate_per_volt = staircase(session, corner, code)
+        p1db = linearity.input_p1db(STAIRCASE_DBM, outputs)
+        levels = linearity.two_tone_levels(p1db)
+        parameters["gm2"], parameters["gm3"], core_slope = core_curvature(session, corner, bias, levels, gate_per_volt)
+
+        # the model: S21, NF and its own two-tone
+        session.load(model_deck(corner, parameters))
+        session.command(f"option temp={corner.temp}")
+        s21_model = rfbench.s21_at_carrier(session)
+        nf_model, _ = rfbench.noise_figure(session)
+        contributions = model_noise_shares(session)
+        model_tones = []
+        for dbm in levels:
+            deck = model_deck(corner, parameters, two_tone_source(dbm), "model_two_tone")
+            model_tones.append(two_tone_dbm(run_two_tone(session, deck, corner.temp, "rfout")))
+        model_slope, model_iip3 = linearity.intercept(levels, *zip(*model_tones))
+
+        transistor_tones = []
+        if args.transistor_two_tone == "always" or (args.transistor_two_tone == "tt" and corner.typical):
+            for dbm in levels:
+                deck = transistor_tran_deck(corner, code, two_tone_source(dbm), "transistor_two_tone")
+                transistor_tones.append(two_tone_dbm(run_two_tone(session, deck, corner.temp, "rfout")))
+            figures["im3_slope_transistors"], figures["iip3_transistors_dbm"] = (
+                linearity.intercept(levels, *zip(*transistor_tones), check_slope=False))
+    except (SpiceError, TrimError, LinearityError) as error:
+        rfbench.run_log(session, corner, "ngspice.log")
+        sys.exit(f"model: {error}")
+    rfbench.run_log(session, corner, "ngspice.log")
+    write_records(corner.folder, parameters, levels, model_tones, transistor_tones, outputs)
+
+    print("model parameters from the block runs:")
+    for name, value in parameters.items():
+        print(f"  {name} = {value:.6g}")
+    print(f"core port admittance left out of the model: {100 * leftover(y, parameters):.2f} % of gm")
+    print(f"noise at {rfbench.FREQUENCY / 1e9:g} GHz, model, by source:")
+    for name, share in contributions.items():
+        print(f"  {name:12s} {share:6.2f} %")
+
+    figures.update({
+        "s21_db": s21_model,
+        "s21_transistors_db": s21_transistors,
+        "s21_error_db": abs(s21_model - s21_transistors),
+        "nf_db": nf_model,
+        "nf_transistors_db": nf_transistors,
+        "iip3_dbm": model_iip3,
+        "im3_slope_model": model_slope,
+        "im3_slope": core_slope,
+        "p1db_dbm": p1db,
+        "level_high_dbm": levels[-1],
+        "level_mid_dbm": levels[1],
+        "level_low_dbm": levels[0],
+        "gm_ms": parameters["gm"] * 1e3,
+        "gm2_ma_per_v2": parameters["gm2"] * 1e3,
+        "gm3_ma_per_v3": parameters["gm3"] * 1e3,
+        "drain_current_ma": bias["id"] * 1e3,
+        "code": code,
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
