@@ -12,6 +12,8 @@ from lagoon_gain import rf
 from lagoon_gain.spice import Session, SpiceError
 from lagoon_gain.trim import TYPICAL_S21_DB, TrimError
 
+NF_SWEEP_TOLERANCE_DB = 0.01
+
 
 def sweep(session):
     # coarse 0.1 to 10 GHz, dense around the supply-feed resonance near 1.1 GHz
@@ -31,14 +33,55 @@ def write_sweep(path, freqs, s):
             writer.writerow([f"{value:.6g}" for value in row])
 
 
-def measure(session, corner, code, sweep_file=None):
+def write_s_parameters(path, freqs, s):
+    names = ["S_1_1", "S_2_1", "S_1_2", "S_2_2"]
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frequency", "s11_re", "s11_im", "s21_re", "s21_im",
+                         "s12_re", "s12_im", "s22_re", "s22_im"])
+        for index, freq in enumerate(freqs):
+            row = [freq]
+            for name in names:
+                row += [s[name][index].real, s[name][index].imag]
+            writer.writerow([f"{value:.9g}" for value in row])
+
+
+def noise_sweep(session, path):
+    """NF from 1.6 to 3.2 GHz, referred to a 290 K source as in rfbench.noise_figure."""
+    known = set(session.plot_names())
+    session.command("noise v(rfout) vport1 lin 33 1.6e9 3.2e9")
+
+    # ngspice leaves the integrated noise as the current plot, so the spectrum's
+    # plot is found among the new ones by its vectors
+    spectra = [plot for plot in session.plot_names()
+               if plot not in known and "inoise_spectrum" in session.vector_names(plot)]
+    if len(spectra) != 1:
+        raise SpiceError(f"the noise sweep made {len(spectra)} spectrum plots, not one")
+    freqs = session.vector("frequency", spectra[0]).real
+    output_psd = np.abs(session.vector("onoise_spectrum", spectra[0])) ** 2
+    input_psd = np.abs(session.vector("inoise_spectrum", spectra[0])) ** 2
+    source_psd = 4 * rfbench.BOLTZMANN * 290.0 * rfbench.PORT_OHMS * output_psd / input_psd
+    figures = np.array([
+        rf.noise_figure_db(float(output + source), float(source), 290.0 - 273.15)
+        for output, source in zip(output_psd, source_psd)
+    ])
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frequency", "nf_db"])
+        for row in zip(freqs, figures):
+            writer.writerow([f"{value:.6g}" for value in row])
+    return freqs, figures
+
+
+def measure(session, corner, code, folder=None):
     rfbench.configure(session, code, corner.temp, corner.vdd)
     freqs, s = sweep(session)
     k, k_freq = rf.k_min(freqs, s["S_1_1"], s["S_1_2"], s["S_2_1"], s["S_2_2"])
     delta, delta_freq = rf.delta_max(freqs, s["S_1_1"], s["S_1_2"], s["S_2_1"], s["S_2_2"])
     nf_db, contributions = rfbench.noise_figure(session)
-    if sweep_file:
-        write_sweep(sweep_file, freqs, s)
+    if folder:
+        write_sweep(folder / "sp_sweep.csv", freqs, s)
+        write_s_parameters(folder / "s_parameters.csv", freqs, s)
     return {
         "s21_db": rf.db20(rf.at_frequency(freqs, s["S_2_1"], rfbench.FREQUENCY)),
         "s11_db": rf.db20(rf.at_frequency(freqs, s["S_1_1"], rfbench.FREQUENCY)),
@@ -76,12 +119,22 @@ def main():
         result = rfbench.pick_code(table)
 
         # trimmed and reset code at the corner
-        trimmed, contributions = measure(session, corner, result.code, corner.folder / "sp_sweep.csv")
+        trimmed, contributions = measure(session, corner, result.code, corner.folder)
         untrimmed, _ = measure(session, corner, rfbench.RESET_CODE)
+
+        # NF across the band at the trimmed code
+        rfbench.configure(session, result.code, corner.temp, corner.vdd)
+        nf_freqs, nf_figures = noise_sweep(session, corner.folder / "nf_sweep.csv")
     except (SpiceError, TrimError) as error:
         rfbench.run_log(session, corner, "ngspice.log")
         sys.exit(f"sp: {error}")
     rfbench.run_log(session, corner, "ngspice.log")
+
+    # Stop when the sweep disagrees with nf_db at 2.4 GHz, since the datasheet's NF plot
+    # would then show a different run from the figure
+    nf_difference = rf.at_frequency(nf_freqs, nf_figures, rfbench.FREQUENCY) - trimmed["nf_db"]
+    if abs(nf_difference) > NF_SWEEP_TOLERANCE_DB:
+        sys.exit(f"sp: NF sweep reads {nf_difference:+.4f} dB off nf_db at 2.4 GHz")
 
     rfbench.print_noise_table(contributions, f", code {result.code}")
 
