@@ -57,6 +57,11 @@ build/model/lna.osdi: model/lna.va
 	mkdir -p build/model
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
+# Model records outside the sign-off: a power sweep and a spectrum, with the
+# parameters of the last sign-off run at tt
+model-sweep: venv model
+	$(VENV)/bin/python scripts/model_sweep.py build/signoff/lna/spec/model/tt build/model
+
 ctrl: build/ctrl/lna_ctrl.spice
 
 build/ctrl/lna_ctrl.spice: rtl/lna_ctrl.sv scripts/synth_ctrl.tcl scripts/netlist_to_spice.py
@@ -124,7 +129,7 @@ crossing-runs: venv build
 # from their GDS with KLayout's Python module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-plots: venv layout
+plots: venv layout model-sweep
 	$(VENV)/bin/pip install --quiet -e '.[plot]'
 	$(VENV)/bin/python scripts/plot_results.py build/signoff/lna/spec build/model/sweep.csv doc/plots
 	for cell in $(DRAWN); do \

@@ -289,7 +289,7 @@ def model_parameters(y, noise_psd, temp, bias_admittance, inductors):
     source_gm = -entry("source", "gate") - gate_source
     drain_shunt = row("drain") + drain_gmb
     source_shunt = row("source")
-    gate_shunt = row("gate") + bias_admittance
+    gate_shunt = row("gate") + bias_admittance.imag * 1j
 
     thermal = 4 * rfbench.BOLTZMANN * (temp + rf.KELVIN_OFFSET)
     channel = noise_psd - thermal * drain_shunt.real
@@ -305,7 +305,8 @@ def model_parameters(y, noise_psd, temp, bias_admittance, inductors):
         "c_gs": gate_source.imag / OMEGA,
         "g_gs": gate_source.real,
         "c_gate": gate_shunt.imag / OMEGA,
-        "g_bias": gate_shunt.real,
+        "g_bias": bias_admittance.real,
+        "g_gate": gate_shunt.real,
         "c_gd": gate_drain.imag / OMEGA,
         "gm": drain_gm.real,
         "c_m": drain_gm.imag / OMEGA,

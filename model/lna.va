@@ -24,11 +24,14 @@ module lna_va(rfin, rfout, gnd);
     parameter real l_d = 14e-9 from (0:inf);
     parameter real r_d = 14.1 from (0:inf);
 
-    // gate node: gate-source capacitance (Cgs + Cex) and its loss, shunt, bias network
+    // gate node: gate-source capacitance (Cgs + Cex) and its loss, the bias
+    // network, and the gate's own shunt, whose real part can come out slightly
+    // negative through the cascode and is noiseless
     parameter real c_gs = 0.45e-12 from [0:inf);
     parameter real g_gs = 0 from [0:inf);
     parameter real c_gate = 0 from [0:inf);
     parameter real g_bias = 2.5e-5 from [0:inf);
+    parameter real g_gate = 0 from (-inf:inf);
     parameter real c_gd = 0 from (-inf:inf);
 
     // input device with its cascode, on v = V(gate, source): the drain gives
@@ -77,7 +80,7 @@ module lna_va(rfin, rfout, gnd);
         // which gamma carries, so it is left noiseless here.
         I(gate, source) <+ g_gs * vgs;
         I(gate, gnd) <+ c_gate * ddt(V(gate, gnd));
-        I(gate, gnd) <+ g_bias * V(gate, gnd);
+        I(gate, gnd) <+ (g_bias + g_gate) * V(gate, gnd);
         I(gate, gnd) <+ white_noise(kt4 * g_bias, "rbias");
         I(gate, drain) <+ c_gd * ddt(V(gate, drain));
 

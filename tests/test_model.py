@@ -20,7 +20,7 @@ OMEGA = 2 * math.pi * 2.4e9
 PARAMETERS = {
     "c_in": 3.31e-12, "c_rfin": 33e-15, "c_lg_in": 6.2e-15,
     "l_g": 9.5e-9, "r_g": 9.55, "l_s": 0.3e-9, "r_s": 0.302, "l_d": 14e-9, "r_d": 14.07,
-    "c_gs": 0.428e-12, "g_gs": 0.47e-3, "c_gate": 0.112e-12, "g_bias": 18.5e-6, "c_gd": 4.6e-15,
+    "c_gs": 0.428e-12, "g_gs": 0.47e-3, "c_gate": 0.112e-12, "g_bias": 18.5e-6, "g_gate": -6e-6, "c_gd": 4.6e-15,
     "gm": 0.0324, "c_m": -0.528e-12, "gm_source": 0.0333, "c_m_source": -0.243e-12, "gmb": 7.6e-3,
     "gm2": 0.2, "gm3": -0.057, "gamma": 1.4,
     "g_source": 7.6e-3, "c_source": 0.16e-12, "g_ds": 0.14e-3,
@@ -47,7 +47,7 @@ def core_admittance(p):
     branch("rfin", None, 1j * OMEGA * p["c_rfin"])
     branch("lg_in", None, 1j * OMEGA * p["c_lg_in"])
     branch("gate", "source", p["g_gs"] + 1j * OMEGA * p["c_gs"])
-    branch("gate", None, p["g_bias"] + 1j * OMEGA * p["c_gate"])
+    branch("gate", None, p["g_bias"] + p["g_gate"] + 1j * OMEGA * p["c_gate"])
     branch("gate", "drain", 1j * OMEGA * p["c_gd"])
     branch("source", None, p["g_source"] + 1j * OMEGA * p["c_source"])
     branch("drain", "source", p["g_ds"])
