@@ -131,22 +131,32 @@ hsense sense 0 vdrain 1
     return path
 
 
-def core_two_tone_deck(corner, core_netlist, loads, bias, amplitude):
+def core_two_tone_deck(corner, core_netlist, loads, bias, amplitude, loaded):
+    """lna_core with two tones on its gate.
+
+    The source and the drain are held at their DC voltages, or, when loaded,
+    returned through Ls and Ld with the output port's 50 ohm and pad on rfout,
+    so that both move as they do in the amplifier.
+    """
     text = f"lagoon-gain core two-tone\n.include {corner.header}\n" + core_lines(core_netlist, loads)
     text += f"""
 vrfin rfin 0 0
 vlg_in lg_in 0 {bias['vg']:.9g}
 {emf_lines([(TONES[0], amplitude), (TONES[1], amplitude)]).splitlines()[0].replace("bemf emf 0", "bgate gate tone")}
 vgate tone 0 {bias['vg']:.9g}
-vsource source 0 {bias['vs']:.9g}
-vdrain drain 0 {bias['vd']:.9g}
-vrfout rfout 0 0
 vvdd vdd 0 {bias['vsup']:.9g}
 xcore rfin lg_in gate source drain rfout vdd 0 lna_core
 xcore_loads rfin lg_in gate source drain rfout 0 lna_core_loads
-.end
 """
-    path = corner.folder / "core_two_tone.sp"
+    if loaded:
+        inductors = inductor_lines()
+        text += f".include {rfbench.ROOT / 'spice/ind_q15.spice'}\n"
+        text += f"xls source 0 {' '.join(inductors['ls'])}\nxld vdd drain {' '.join(inductors['ld'])}\n"
+        text += "rload rfout 0 50\ncpadout rfout 0 100f\n"
+    else:
+        text += f"vsource source 0 {bias['vs']:.9g}\nvdrain drain 0 {bias['vd']:.9g}\nvrfout rfout 0 0\n"
+    text += ".end\n"
+    path = corner.folder / ("core_two_tone_loaded.sp" if loaded else "core_two_tone.sp")
     path.write_text(text)
     return path
 
@@ -379,7 +389,7 @@ def two_tone_products(session, node):
     time = session.vector("time").real
     values = session.vector(node).real
     start = TWO_TONE_SETTLE
-    return linearity.phasors(time, values, [*TONES, *PRODUCTS, sum(TONES)], start, start + TWO_TONE_RECORD)
+    return linearity.phasors(time, values, [*TONES, *PRODUCTS], start, start + TWO_TONE_RECORD)
 
 
 def two_tone_dbm(found):
@@ -403,32 +413,46 @@ def run_two_tone(session, deck, temp, node):
     return two_tone_products(session, node)
 
 
-def core_curvature(session, corner, bias, levels, gate_per_volt):
-    """gm2 and gm3 from the schematic core driven at its gate by the two tones each level puts there."""
+def core_cubic(session, corner, bias, levels, gate_per_volt, gm):
+    """gm3 from the schematic core, its gate driven by the two tones that each level puts there.
+
+    The core sits in its own surroundings but for the input network: Ls under
+    the source, Ld on the drain and the output port on rfout. The drain's IM3
+    current is read at the output against the tone (the output network passes
+    both alike), less what the gate-source voltage's own IM3 makes linearly, so
+    gm3 holds the drain swing's share and the products fed back through Ls,
+    which the model does not carry apart. gm is the drain's complex gm.
+    """
     schematic = rfbench.ROOT / "build/xschem/lna_core.spice"
     estimate = rfbench.ROOT / "spice/loads/lna_core.spice"
     for path in (schematic, estimate):
         if not path.is_file():
             raise SpiceError(f"missing {path}")
-    amplitudes, currents, coefficients, quadratic = [], [], [], []
+    amplitudes, products, coefficients = [], [], []
     for dbm in levels:
-        amplitude = gate_per_volt * linearity.source_volts(dbm)
-        deck = core_two_tone_deck(corner, schematic, estimate, bias, amplitude)
-        found = run_two_tone(session, deck, corner.temp, "i(vdrain)")
-        amplitudes.append(amplitude)
-        currents.append(found)
-        coefficients.append(linearity.cubic_coefficient(amplitude, found[0], found[1], found[2]))
-        quadratic.append(linearity.quadratic_coefficient(amplitude, found[0], found[1], found[4]))
-    im3_db = [20 * math.log10(abs(found[2])) for found in currents]
-    slope = float(np.polyfit([20 * math.log10(a) for a in amplitudes], im3_db, 1)[0])
+        deck = core_two_tone_deck(corner, schematic, estimate, bias, gate_per_volt * linearity.source_volts(dbm),
+                                  loaded=True)
+        session.load(deck)
+        session.command(f"option temp={corner.temp}")
+        tran_options(session, TWO_TONE_OPTIONS)
+        session.command("save rfout gate source")
+        session.command(f"tran {TWO_TONE_STEP} {TWO_TONE_SETTLE + TWO_TONE_RECORD} 0 {TWO_TONE_STEP}")
+        time = session.vector("time").real
+        window = (TWO_TONE_SETTLE, TWO_TONE_SETTLE + TWO_TONE_RECORD)
+        out = linearity.phasors(time, session.vector("rfout").real, [*TONES, *PRODUCTS], *window)
+        vgs = linearity.phasors(time, session.vector("gate").real - session.vector("source").real,
+                                [*TONES, *PRODUCTS], *window)
+        low = linearity.cubic_from_output(vgs[0], vgs[1], vgs[2], out[0], out[2], gm)
+        high = linearity.cubic_from_output(vgs[1], vgs[0], vgs[3], out[1], out[3], gm)
+        amplitudes.append(abs(vgs[0]))
+        products.append(abs(out[2]))
+        coefficients.append((low + high) / 2)
+    slope = float(np.polyfit([20 * math.log10(a) for a in amplitudes], [20 * math.log10(p) for p in products], 1)[0])
     if abs(slope - 3.0) > linearity.SLOPE_TOLERANCE:
         raise LinearityError(f"core IM3 slope {slope:.2f}, outside 3.0 +- {linearity.SLOPE_TOLERANCE}")
     # least squares on the products themselves, so the top level weighs most
     cubes = np.array(amplitudes) ** 3
-    squares = np.array(amplitudes) ** 2
-    gm3 = float(np.sum(np.array(coefficients) * cubes**2) / np.sum(cubes**2))
-    gm2 = float(np.sum(np.array(quadratic) * squares**2) / np.sum(squares**2))
-    return gm2, gm3, slope
+    return float(np.sum(np.array(coefficients) * cubes**2) / np.sum(cubes**2)), slope
 
 
 def write_records(folder, parameters, levels, model_tones, transistor_tones, outputs):
@@ -485,7 +509,8 @@ def main():
         outputs, gate_per_volt = staircase(session, corner, code)
         p1db = linearity.input_p1db(STAIRCASE_DBM, outputs)
         levels = linearity.two_tone_levels(p1db)
-        parameters["gm2"], parameters["gm3"], core_slope = core_curvature(session, corner, bias, levels, gate_per_volt)
+        parameters["gm3"], core_slope = core_cubic(session, corner, bias, levels, gate_per_volt,
+                                                   parameters["gm"] + 1j * OMEGA * parameters["c_m"])
 
         # the model: S21, NF and its own two-tone
         session.load(model_deck(corner, parameters))
@@ -534,7 +559,6 @@ def main():
         "level_mid_dbm": levels[1],
         "level_low_dbm": levels[0],
         "gm_ms": parameters["gm"] * 1e3,
-        "gm2_ma_per_v2": parameters["gm2"] * 1e3,
         "gm3_ma_per_v3": parameters["gm3"] * 1e3,
         "drain_current_ma": bias["id"] * 1e3,
         "code": code,

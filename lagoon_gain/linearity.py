@@ -147,15 +147,20 @@ def cubic_coefficient(amplitude, first, second, im3_low):
     return sign * 4.0 / 3.0 * abs(im3_low) / amplitude**3
 
 
-def quadratic_coefficient(amplitude, first, second, sum_product):
-    """gm2 of i = gm v + gm2 v^2 from the phasors of a two-tone record.
+def cubic_from_output(first, second, low_product, output_first, output_product, gm):
+    """gm3 of a drain current i = gm v + gm3 v^3 seen through a linear output network.
 
-    With v = a (cos w1 t + cos w2 t), the product at w1 + w2 is gm2 a^2 in
-    phase with first * second, or opposite to it when gm2 is negative.
+    first, second and low_product are the gate-source voltage's phasors at
+    w1, w2 and 2 w1 - w2, and output_first and output_product the output's at
+    w1 and 2 w1 - w2. The network scales the drain current alike at w1 and at
+    2 w1 - w2, so the output's product over its tone equals the drain's,
+    (gm low + 3/4 gm3 first^2 conj(second)) / (gm first). What the voltage's
+    own product makes linearly is taken off before gm3 is solved for; gm is
+    complex and gm3 is returned real.
     """
-    if not (amplitude > 0 and math.isfinite(amplitude)):
-        raise LinearityError(f"tone amplitude {amplitude} V")
-    if abs(first) == 0 or abs(second) == 0:
-        raise LinearityError("a fundamental of zero")
-    sign = 1.0 if (sum_product * numpy.conj(first * second)).real >= 0 else -1.0
-    return sign * abs(sum_product) / amplitude**2
+    for name, value in (("first", first), ("second", second), ("output_first", output_first), ("gm", gm)):
+        if not numpy.isfinite(value) or abs(value) == 0:
+            raise LinearityError(f"{name} is {value}")
+    ratio = output_product / output_first
+    cubic = (ratio - low_product / first) * gm * first / (0.75 * first * first * numpy.conj(second))
+    return float(cubic.real)

@@ -35,16 +35,14 @@ module lna_va(rfin, rfout, gnd);
     parameter real c_gd = 0 from (-inf:inf);
 
     // input device with its cascode, on v = V(gate, source): the drain gives
-    // gm v + c_m dv/dt + gm2 v^2 + gm3 v^3 - gmb V(source); the source takes
-    // gm_source v + c_m_source dv/dt + gm2 v^2 + gm3 v^3. The two differ by
-    // what the cascode node's capacitance keeps from the drain. gm2 stays in
-    // because its products at twice the carrier, fed back through Ls, add to IM3.
+    // gm v + c_m dv/dt + gm3 v^3 - gmb V(source); the source takes
+    // gm_source v + c_m_source dv/dt + gm3 v^3. The two differ by what the
+    // cascode node's capacitance keeps from the drain.
     parameter real gm = 0.033 from [0:inf);
     parameter real c_m = 0 from (-inf:inf);
     parameter real gm_source = 0.034 from [0:inf);
     parameter real c_m_source = 0 from (-inf:inf);
     parameter real gmb = 0 from (-inf:inf);
-    parameter real gm2 = 0 from (-inf:inf);
     parameter real gm3 = 0 from (-inf:inf);
     parameter real gamma = 1.0 from [0:inf);
 
@@ -59,7 +57,7 @@ module lna_va(rfin, rfout, gnd);
     parameter real c_s = 0.45e-12 from [0:inf);
     parameter real c_p = 0.07e-12 from [0:inf);
 
-    real vgs, kt4, bent;
+    real vgs, kt4, cubic;
 
     analog begin
         kt4 = 4 * `P_K * $temperature;
@@ -92,10 +90,10 @@ module lna_va(rfin, rfout, gnd);
         // input device with its cascode, and the drain and source shunts
         // OpenVAF keeps only one ddt() on a branch, so each branch's charges
         // are summed into one.
-        bent = gm2 * vgs * vgs + gm3 * vgs * vgs * vgs;
-        I(drain, gnd) <+ gm * vgs + bent - gmb * V(source, gnd) + g_d * V(drain, gnd);
+        cubic = gm3 * vgs * vgs * vgs;
+        I(drain, gnd) <+ gm * vgs + cubic - gmb * V(source, gnd) + g_d * V(drain, gnd);
         I(drain, gnd) <+ ddt(c_m * vgs + c_d * V(drain, gnd));
-        I(source, gnd) <+ g_source * V(source, gnd) - gm_source * vgs - bent;
+        I(source, gnd) <+ g_source * V(source, gnd) - gm_source * vgs - cubic;
         I(source, gnd) <+ ddt(c_source * V(source, gnd) - c_m_source * vgs);
         I(drain, source) <+ g_ds * V(drain, source);
         I(drain, source) <+ white_noise(kt4 * gamma * gm, "channel");

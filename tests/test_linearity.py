@@ -19,9 +19,9 @@ def uneven_time(stop, step=3e-12, seed=5):
     return time[time <= stop + 3 * step]
 
 
-def cubic_two_tone(amplitude, gm, gm3, time, gm2=0.0):
+def cubic_two_tone(amplitude, gm, gm3, time):
     v = amplitude * (numpy.cos(2 * math.pi * TONES[0] * time) + numpy.cos(2 * math.pi * TONES[1] * time))
-    return gm * v + gm2 * v**2 + gm3 * v**3
+    return gm * v + gm3 * v**3
 
 
 # Phasors
@@ -144,13 +144,27 @@ def test_cubic_coefficient_and_sign(gm3):
     assert linearity.cubic_coefficient(amplitude, *found[:3]) == pytest.approx(gm3, rel=0.01)
 
 
-@pytest.mark.parametrize("gm2", [-0.2, 0.05])
-def test_quadratic_coefficient_and_sign(gm2):
+@pytest.mark.parametrize("gm3", [-0.1, 0.03])
+def test_cubic_from_output_through_a_network(gm3):
+    # The drain current of i = gm v + gm3 v^3 driven by a voltage that already
+    # holds a small product of its own, seen through a gain of 40 at -70 degrees
     time = uneven_time(RECORD)
-    amplitude = 0.02
-    values = cubic_two_tone(amplitude, 0.032, -0.06, time, gm2)
-    found = linearity.phasors(time, values, [*TONES, sum(TONES)], 0.0, RECORD)
-    assert linearity.quadratic_coefficient(amplitude, *found) == pytest.approx(gm2, rel=0.01)
+    amplitude, gm = 0.03, 0.032
+    v = amplitude * (numpy.cos(2 * math.pi * TONES[0] * time) + numpy.cos(2 * math.pi * TONES[1] * time)
+                     + 0.01 * numpy.cos(2 * math.pi * PRODUCTS[0] * time + 0.5))
+    current = gm * v + gm3 * v**3
+    gain = 40 * numpy.exp(-1.2j)
+    tones = [*TONES, *PRODUCTS]
+    volts = linearity.phasors(time, v, tones, 0.0, RECORD)
+    drain = linearity.phasors(time, current, tones, 0.0, RECORD)
+    output = gain * drain
+    found = linearity.cubic_from_output(volts[0], volts[1], volts[2], output[0], output[2], gm)
+    assert found == pytest.approx(gm3, rel=0.02)
+
+
+def test_cubic_from_output_rejects_zero_tone():
+    with pytest.raises(LinearityError):
+        linearity.cubic_from_output(0j, 1 + 0j, 0j, 1 + 0j, 1e-3 + 0j, 0.03)
 
 
 def test_cubic_coefficient_rejects_zero_tone():

@@ -22,7 +22,7 @@ PARAMETERS = {
     "l_g": 9.5e-9, "r_g": 9.55, "l_s": 0.3e-9, "r_s": 0.302, "l_d": 14e-9, "r_d": 14.07,
     "c_gs": 0.428e-12, "g_gs": 0.47e-3, "c_gate": 0.112e-12, "g_bias": 18.5e-6, "g_gate": -6e-6, "c_gd": 4.6e-15,
     "gm": 0.0324, "c_m": -0.528e-12, "gm_source": 0.0333, "c_m_source": -0.243e-12, "gmb": 7.6e-3,
-    "gm2": 0.2, "gm3": -0.057, "gamma": 1.4,
+    "gm3": -0.057, "gamma": 1.4,
     "g_source": 7.6e-3, "c_source": 0.16e-12, "g_ds": 0.14e-3,
     "c_d": 40e-15, "g_d": 1.42e-3, "c_s": 0.48e-12, "c_p": 87e-15,
 }
@@ -120,7 +120,7 @@ echo "s21 = $&gain"
     return float(found[0])
 
 
-LINEAR = [name for name in PARAMETERS if name not in ("gm2", "gm3", "gamma")]
+LINEAR = [name for name in PARAMETERS if name not in ("gm3", "gamma")]
 
 
 @pytest.mark.parametrize("name", [None, *LINEAR])
@@ -148,7 +148,7 @@ def test_parameters_from_known_admittances():
     noise = thermal * (known["gamma"] * known["gm"] + known["g_d"])
     found = model.model_parameters(y, noise, 27.0, BIAS, INDUCTORS)
     for name, value in known.items():
-        if name in ("gm2", "gm3"):
+        if name == "gm3":
             continue
         assert found[name] == pytest.approx(value, rel=1e-6, abs=1e-18), name
 
