@@ -186,3 +186,79 @@ down in frequency.
 Fix: the lumped inductors were retuned on the extracted netlist (Ls from 0.35 to
 0.3 nH, Ld from 16 to 14 nH, and Lg from 9.5 to 9 nH, back to 9.5 nH once Cin
 was halved), and the trim target was taken again from the extracted typical S21.
+
+The entries below come from the model bench (benches/model.py) at tt with the
+blocks extracted, run by hand while it was written.
+
+Bias probe through a 1 F capacitor
+----------------------------------
+The first bias block run probed the mirror's gate port with an AC source behind
+an ideal 1 F capacitor. The operating point came out with the gate at 0 V while
+nbias sat at 0.79 V, so the core run that followed had M1 off and gm read
+0.3 nS.
+
+Fix: the gate port is probed with an AC current source that carries no DC, and
+the admittance is the inverse of the gate's voltage.
+
+OpenVAF dropped a capacitor
+---------------------------
+The compiled model read 0.5 dB more S21 than its own equations, solved in
+Python from the same parameters. Raising c_d or c_source by half did not move
+the compiled model at all. OpenVAF had kept only one ddt() of a branch that
+carried two, here the drain's shunt capacitance next to the transcapacitance
+c_m on the same node pair. Moving a noise statement changed which one was lost.
+
+Fix: each branch's charges are summed into a single ddt(). tests/test_model.py
+raises every parameter in turn by half and holds the compiled model to the
+equations within 0.002 dB.
+
+Gate loss counted twice in the noise
+------------------------------------
+The model first gave the gate's real part (0.47 mS) its own thermal noise. The
+model then read 2.19 dB of NF against 1.61 dB for the transistors. The drain's
+short-circuit noise, from which gamma is taken, already holds that noise.
+
+Fix: the gate's real part is noiseless. The model reads 1.69 dB.
+
+Negative gate shunt at ss
+-------------------------
+At ss_hot and ss_cold the real part of the gate's own shunt admittance comes
+out negative (-30 uS at ss_hot) through the cascode, larger than the bias
+network's 21 uS, and the bench stopped on a negative g_bias.
+
+Fix: g_bias is the bias network alone, with its noise, and the core's own gate
+shunt is a separate noiseless g_gate, which may be negative.
+
+Tones switched on at full amplitude
+-----------------------------------
+The first two-tone runs of the whole amplifier started both tones as cosines at
+full amplitude. That step charges Cin through R_bias (about 130 ns), and the tail
+modulates the gain inside the 100 ns record. IM3 read -55.5 dBm at -33.4 dBm
+per tone, which would put IIP3 near -14.5 dBm, with a slope of 2.1.
+
+Fix: the tones rise under a 5 ns raised-cosine envelope and the record starts
+at 10 ns. IM3 reads -77.8 dBm there, and the slope is 3.0.
+
+Sum product counted as IM3
+--------------------------
+When the product at f1 + f2 was added to the phasors of a record, the mean of
+"the IM3 products" took in that product as well, and the model's IM3 slope read
+2.0.
+
+Fix: the two IM3 products are taken by position, and the sum product was dropped
+with gm2 (next entry).
+
+Model IIP3 4 dB optimistic
+--------------------------
+With gm3 taken from the core with its drain and source held at DC, the model
+read IIP3 +0.7 dBm, while the amplifier's own two-tone at the same levels read
+-3.5 dBm. Adding a gm2 term fed back through Ls moved the model only to +0.7
+dBm. The core with Ld and the output port on its drain gave 3.9 dB more IM3
+than with the drain held, and with Ls under its source 3.7 dB more again.
+
+Fix: gm3 is taken from the core in its own surroundings but for the input
+network (Ls, Ld and the 50 ohm port), referred to the gate-source voltage, with
+the linear part of that voltage's own IM3 taken off. The model carries no gm2.
+It reads IIP3 -2.3 dBm, 1.2 dB above the amplifier's own two-tone. What is left
+is not modelled: the input network at twice the carrier and at the tones'
+difference frequency.
