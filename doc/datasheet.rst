@@ -26,11 +26,14 @@ M1 carries 3.0 mA. Code 0 gives 0.67 I_nom, code 8 gives I_nom and code 15 gives
 the same current at every code. A power-down switch pulls the DAC's PMOS gate
 line to vdd and nbias to vss.
 
-The core, the mirror and the DAC are drawn in Magic. Every figure in this
-datasheet comes from the run ``signoff run signoff/lna.toml`` with those three
-blocks extracted (capacitance only) and lna_pd as schematic, unless another run
-is named. The results over the sign-off's corners, with the schematic figure
-beside each, are in the README's table.
+The core, the mirror and the DAC are drawn in Magic. Unless another run is
+named, every figure in this datasheet comes from ``signoff run
+signoff/lna.toml`` in the clean-clone CI run of this revision (``.ci/run``),
+with those three blocks extracted (capacitance only), lna_pd as schematic and
+lna_ctrl synthesised to kit cells. Figures marked "model" come from the
+Verilog-A model (model/lna.va) that the model bench builds from block runs at
+the same corner. The README's table gives the schematic figure beside each
+extracted one.
 
 Ports
 -----
@@ -49,7 +52,9 @@ Ports
      - 1.71 to 1.89 V
    * - iref
      - analog
-     - reference; the SoC pulls 50 uA out of it
+     - reference; the SoC pulls 50 uA out of it. The pin sits at 0.36 V at ss,
+       -40 C and 1.71 V with code 15 (0.54 V at tt), so the SoC's sink must hold
+       its current down to 0.36 V
    * - clk
      - input
      - register clock, 50 MHz; may be stopped once ready is high
@@ -99,11 +104,178 @@ again after every reset. The clock can be stopped once ready is high. Note that
 the 48th harmonic of a 50 MHz clock falls on 2.4 GHz, so the clock should not
 run while the LNA receives.
 
+Electrical characteristics
+--------------------------
+
+After trim: the code is picked at 27 C and 1.8 V with the corner's process and
+held at the corner's supply and temperature. "ext" marks the extracted blocks,
+"model" the Verilog-A model. Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C,
+passives high), ss_cold (1.71 V, -40 C, passives high), ff_cold (1.89 V, -40 C,
+passives low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - from
+   * - S21 at 2.4 GHz (dB)
+     - at least 10
+     - 16.28
+     - 15.69
+     - 17.07
+     - 17.16
+     - ext, sp bench
+   * - NF at 2.4 GHz, 290 K source (dB)
+     - at most 4.5 (3.5 at tt, stretch)
+     - 1.61
+     - 1.97
+     - 1.21
+     - 1.17
+     - ext, sp bench
+   * - S11 at 2.4 GHz (dB)
+     - at most -8
+     - -15.5
+     - -14.7
+     - -15.0
+     - -16.5
+     - ext, sp bench
+   * - S22 at 2.4 GHz (dB)
+     - none
+     - -6.0
+     - -5.0
+     - -5.1
+     - -6.5
+     - ext, sp bench
+   * - least Rollett K, 0.1 to 10 GHz
+     - above 1
+     - 3.35
+     - 3.89
+     - 3.58
+     - 2.57
+     - ext, sp bench
+   * - greatest \|Δ\|, 0.1 to 10 GHz
+     - below 1
+     - 0.9979
+     - 0.9980
+     - 0.9979
+     - 0.9977
+     - ext, sp bench
+   * - trim code picked
+     -
+     - 8
+     - 12
+     - 12
+     - 7
+     - ext, sp bench
+   * - \|S21 - typical\| with the picked code, 27 C, 1.8 V (dB)
+     - at most 1.0
+     - 0.00
+     - 0.05
+     - 0.05
+     - 0.03
+     - ext, sp bench
+   * - the same with the reset code 8, untrimmed (dB)
+     - printed
+     - 0.00
+     - 0.41
+     - 0.41
+     - 0.15
+     - ext, sp bench
+   * - tone gain after power-up, reset, writes and wake-up (dB)
+     - at least 10
+     - 16.19
+     - 15.57
+     - 16.95
+     - 17.08
+     - ext, tran bench
+   * - supply power (mW)
+     - at most 12 at tt
+     - 6.14
+     - 6.35
+     - 6.21
+     - 6.66
+     - ext, tran bench
+   * - macro's own power-down current (uA)
+     - printed
+     - 0.60
+     - 4.6
+     - 0.36
+     - 0.26
+     - ext, tran bench
+   * - wake-up, enable write to ready (ns)
+     - 64 clocks
+     - 1280.6
+     - 1280.8
+     - 1280.7
+     - 1280.5
+     - ext, tran bench
+   * - S21 of the model at 2.4 GHz (dB)
+     -
+     - 16.40
+     - 15.77
+     - 17.16
+     - 17.29
+     - model
+   * - \|model S21 - transistor S21\| (dB)
+     - at most 0.5
+     - 0.12
+     - 0.09
+     - 0.10
+     - 0.13
+     - model against ext, model bench
+   * - NF of the model at 2.4 GHz (dB)
+     - none
+     - 1.69
+     - 2.20
+     - 1.33
+     - 1.19
+     - model
+   * - IIP3 (dBm)
+     - at least -12 at tt (-10 stretch)
+     - -2.3
+     - -4.2
+     - -4.1
+     - -3.0
+     - model, model bench
+   * - IIP3 of the amplifier's own two-tone (dBm)
+     - printed
+     - -3.5
+     - not run
+     - not run
+     - not run
+     - ext, model bench
+   * - input P1dB, fixed bias (dBm)
+     - printed
+     - -13.8
+     - -14.4
+     - -14.3
+     - -15.2
+     - ext, model bench
+   * - DAC INL / DNL (LSB)
+     - at most 0.5
+     - 0.0004 / 0.0002
+     - 0.0009 / 0.0004
+     - 0.0003 / 0.0002
+     - 0.0004 / 0.0002
+     - ext, dac bench
+
+Over 30 fixed-seed mismatch samples on the mirror and the DAC at tt the trimmed
+error stays at 0.06 dB or less, while the reset code alone leaves up to 0.35 dB.
+The core alone (signoff/lna_core.toml) reads NF 1.60 dB at tt and 2.08 dB at
+ss_hot, and the mirror's ratio error (signoff/lna_mirror.toml) is at most 6.7%
+against 15%.
+
 Power-down
 ----------
 
 In power-down the supply still carries the 50 uA that the SoC pulls out of iref,
-because the switch holds the DAC's gate line at vdd. The tran bench reads 52 uA
+because the switch holds the DAC's gate line at vdd. The SoC should stop its
+reference in power-down if those 50 uA matter. The tran bench reads 52 uA
 in all at tt, and 0.60 uA of the macro's own (4.6 uA at ss_hot), 150 ns after
 the enable is cleared.
 
@@ -130,6 +302,86 @@ From code 0 to code 15 S21 moves by 2.06 dB at tt. At 27 C and 1.8 V, code 15 at
 ss with cap high reads 0.33 dB above the target and code 0 at ff with cap low
 1.12 dB below it, so every corner trims to a code inside 1 to 14: 8 at tt, 12 at
 ss and 7 at ff, with at most 0.05 dB of error.
+
+The tester runs the procedure through a pipe with ``lagoon-trim``, which asks
+for each code on stdout ("read 8") and takes the measured gain in dB from
+stdin, then prints code, gain_db, saturated and shortfall_db (the README shows
+a session).
+
+S21 at 2.4 GHz at 27 C and 1.8 V for every code, in dB against the target,
+from the extracted sp runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - tt
+     - ss, cap high
+     - ff, cap low
+   * - 0
+     - -1.37
+     - -1.87
+     - -1.12
+   * - 1
+     - -1.14
+     - -1.63
+     - -0.90
+   * - 2
+     - -0.94
+     - -1.41
+     - -0.71
+   * - 3
+     - -0.75
+     - -1.21
+     - -0.54
+   * - 4
+     - -0.57
+     - -1.02
+     - -0.38
+   * - 5
+     - -0.41
+     - -0.85
+     - -0.23
+   * - 6
+     - -0.26
+     - -0.69
+     - -0.09
+   * - 7
+     - -0.13
+     - -0.55
+     - +0.03
+   * - 8
+     - -0.00
+     - -0.41
+     - +0.15
+   * - 9
+     - +0.12
+     - -0.28
+     - +0.26
+   * - 10
+     - +0.23
+     - -0.16
+     - +0.36
+   * - 11
+     - +0.33
+     - -0.05
+     - +0.45
+   * - 12
+     - +0.43
+     - +0.05
+     - +0.54
+   * - 13
+     - +0.52
+     - +0.15
+     - +0.62
+   * - 14
+     - +0.61
+     - +0.24
+     - +0.70
+   * - 15
+     - +0.69
+     - +0.33
+     - +0.77
 
 Noise
 -----
@@ -169,3 +421,125 @@ from the SoC's reference. Rollett K stays above 2.5 and \|Δ\| below 0.999 from
 resonance of the bench's 0.5 nH supply feed with the 42 pF decoupling. \|Δ\| is
 largest at 0.1 GHz, where Cin and Cs block both ports and the reflections are
 close to total.
+
+Linearity and the model
+-----------------------
+
+The model (model/lna.va, compiled by OpenVAF at build) is the amplifier's
+small-signal equivalent circuit written as its equations: Cin and the pad
+capacitances, Lg, Ls and Ld with their series loss, the gate-source capacitance
+(Cgs and Cex) and its loss, the gate's shunt and the bias network, the drain's
+transconductance with its phase (c_m) and body effect, the source's own
+transconductance, the drain's capacitance and R_damp, Cs and Cp, the cubic term
+gm3 on the gate-source voltage, and the noise of M1's channel, of the
+inductors' loss, of R_damp and of the bias resistor.
+
+The model bench fills every parameter from runs at the corner and the trimmed
+code, through the blocks' ports only, so the runs read the same on the
+schematic and on the extraction. The bias chain (DAC, mirror and switch) gives
+the gate voltage and the bias network's admittance. The core, with a voltage
+source on each of its six RF ports, gives its admittance matrix at 2.4 GHz and
+the drain's short-circuit noise, from which gm, the capacitances and gamma
+follow. The lumped inductors give L and R. gm3 comes from a two-tone run of the
+schematic core at 2.40 and 2.41 GHz, its gate driven and its source and drain
+returned through Ls, Ld and the output port. The levels are set from a
+single-tone compression sweep of the whole amplifier first: three levels 5 dB
+apart, the highest 10 dB under the input P1dB (-23.8, -28.8 and -33.8 dBm per
+tone at tt), where the core's IM3 slope reads 2.91 at tt (within 3.0 plus or
+minus 0.3 at every corner). The model's S21 is then compared with the whole
+transistor amplifier's at the same code, and the model's own two-tone gives its
+IIP3.
+
+At tt the model reads IIP3 -2.3 dBm and the amplifier's own two-tone at the same
+levels -3.5 dBm (slope 3.01), so the model is 1.2 dB optimistic. It leaves out
+the input network's response at twice the carrier and at the tones' difference
+frequency. ``make model-sweep`` runs the model alone from -50 to -15 dBm per
+tone with the parameters of the last sign-off at tt, and writes
+build/model/sweep.csv and a spectrum (build/model/spectrum.csv). Recorded from
+the CI run of this revision: IIP3 -2.22 dBm, IM3 slope 3.004 over -50 to -35
+dBm. The model's cubic is a weak-nonlinearity polynomial, so it is not run
+above -15 dBm, and it carries no compression of its own beyond that.
+
+Logic
+-----
+
+lna_ctrl is checked by a self-checking SystemVerilog testbench around a
+real-valued model of the analog part (tb/), in Icarus. It checks the reset
+values, both registers, ten enable toggles that must leave CODE alone, ready on
+exactly the 64th clock after the enabling write with the model's bias settled
+within 1%, and pd and ready on the edge of a disabling write: 0 failures. The
+reset test drives the inputs unknown and runs with the clock stopped and
+running, on the RTL and on the synthesised netlist with the kit's cell models:
+0 unknown outputs.
+
+The stock OpenROAD flow (flow/run_flow.sh, sky130hd) places and routes the
+block in a 50 x 50 um die (65 cells besides fill and taps) with no routing, DRC
+or antenna violation. With a 5% derate, the worst setup slack is 5.40 ns at the
+slow corner (ss, -40 C, 1.60 V) and the worst hold slack 0.19 ns at the fast
+corner (ff, -40 C, 1.95 V), at a 20 ns clock.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size (um)
+     - area (um2)
+     - from
+   * - lna_core
+     - 197.2 x 192.0
+     - 37,855
+     - layout; the 42 pF decoupling takes about 24,000
+   * - lna_mirror
+     - 91.7 x 26.5
+     - 2,430
+     - layout
+   * - lna_dac
+     - 229.3 x 25.6
+     - 5,883
+     - layout
+   * - lna_pd
+     -
+     - about 100
+     - estimate, not drawn
+   * - lna_ctrl
+     - 50 x 50
+     - 2,500
+     - routed by the stock flow
+   * - macro
+     -
+     - about 56,000
+     - estimate: the blocks (48,800) and 15% for the wiring between them
+
+Touchstone files
+----------------
+
+``make touchstone`` writes build/touchstone/lna_CORNER.s2p for the four corners
+from the extracted sp runs of the last sign-off (complex S-parameters from 0.1
+to 10 GHz at the picked code, 50 ohm). The files are generated and not kept in
+the repository.
+
+Plots
+-----
+
+``make plots`` draws these from the last sign-off run and the model sweep:
+S-parameters (doc/plots/sparameters.png), NF against frequency
+(noise_figure.png), Rollett K (stability.png), the trim tables
+(trim_table.png), two-tone linearity (linearity.png) and the three layouts.
+
+Not met or not built
+--------------------
+
+Every row of the specification is built and met. These limits of the work
+remain:
+
+- lna_pd is not drawn, so the sign-off tool labels the rows "on the schematic"
+  although the three other blocks run extracted.
+- The macro itself is not assembled in layout. The wires between the blocks are
+  5 fF estimates in lna_analog, and the macro's area is an estimate.
+- The model's IIP3 is 1.2 dB above the amplifier's own two-tone at tt, and the
+  amplifier's two-tone runs at tt only.
+- The reference pin needs 0.36 V of compliance at ss_cold and 1.71 V; the DAC's
+  reference diode was not widened.

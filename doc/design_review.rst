@@ -7,7 +7,7 @@ through it by hand and reported the faults they could show. The plan was then
 fixed. A second reading of the plan and the specification added R2-1. The first
 complete circuit was then reviewed on its netlists, waveforms and tables
 (R3-1 to R3-6), and the plan for layout, model and logic was read against the
-project (R4-1 to R4-5). The table keeps each finding, the fix, and the test or
+project (R4-1 to R4-5). No later review section has been added. The table keeps each finding, the fix, and the test or
 run that covers it today.
 
 Unless a row says otherwise, figures come from ``signoff run signoff/lna.toml``
@@ -110,8 +110,14 @@ because lna_pd is not drawn. Schematic figures come from
      - A two-tone run at -30 dBm could fit the cubic term in compression.
      - A compression sweep first, three two-tone levels 5 dB apart well below P1dB,
        the slope checked, tones at 2.40 and 2.41 GHz.
-     - Not yet: the model bench is not built (rows model_s21, iip3 and iip3_stretch
-       are pending).
+     - The model bench runs a compression staircase of the whole amplifier first
+       (input P1dB -13.8 dBm at tt, at a fixed bias), then the schematic core's
+       two-tone at 2.40 and 2.41 GHz at -23.8, -28.8 and -33.8 dBm per tone, and
+       stops unless the IM3 slope is 3.0 plus or minus 0.3 (2.91 at tt, 2.88 to
+       3.02 at the other corners). It prints p1db_dbm, im3_slope and the three
+       levels. Row iip3 is met at tt: -2.3 dBm from the model, beside -3.5 dBm from
+       the amplifier's own two-tone (slope 3.01). tests/test_linearity.py covers
+       the measurement code. Covered.
    * - DR-9
      - low
      - A wake-up written with the default code lost the trim.
@@ -187,7 +193,7 @@ because lna_pd is not drawn. Schematic figures come from
        power-down.
      - pd_own_current_ua is 0.60 uA at tt, 4.6 uA at ss_hot, 0.36 uA at ss_cold and
        0.26 uA at ff_cold (pd_current_ua with the reference is 52 to 56 uA). The
-       datasheet line comes with the datasheet.
+       datasheet's power-down section and table give both. Covered.
    * - R3-5
      - low
      - The DAC's PMOS reference diode needs 1.36 V at ss_cold, so the SoC's reference
@@ -195,8 +201,8 @@ because lna_pd is not drawn. Schematic figures come from
      - State the reference pin's compliance in the datasheet's pin table.
      - make dac-compliance prints iref_v at code 15: the pin sits at 0.36 V at
        ss_cold and 1.71 V, 0.50 V at ss_hot, 0.54 V at tt and 0.56 V at ff_cold, so
-       the SoC's sink must pull its 50 uA at 0.36 V. The datasheet's pin table comes
-       with the datasheet; the diode was not widened.
+       the SoC's sink must pull its 50 uA at 0.36 V. The datasheet's pin table
+       states it; the diode was not widened. Covered.
    * - R3-6
      - note
      - The greatest abs(delta) was 0.993 at 0.1 GHz at every corner.
@@ -215,8 +221,13 @@ because lna_pd is not drawn. Schematic figures come from
      - high
      - Model parameters from device probes read nothing on the extracted core.
      - Every model parameter comes from block runs through the ports.
-     - Belongs to the model, which is not built yet (rows model_s21 and iip3
-       pending).
+     - The model bench takes every parameter from port runs: the core's 6-port
+       admittance and drain noise, the bias chain's gate voltage and admittance,
+       the inductors' impedance, and gm3 from the core's two-tone read at its
+       ports. It runs on the extracted core at every corner in CI; rows model_s21
+       (0.09 to 0.13 dB) and iip3 are met. tests/test_model.py gives the
+       extraction a known admittance matrix and checks that it returns the
+       parameters. Covered.
    * - R4-3
      - high
      - The schematic mirror was 12.7% off its ratio at ss_hot and up to 15.8% at
@@ -238,7 +249,11 @@ because lna_pd is not drawn. Schematic figures come from
        passives from drawn sizes.
      - The model's equations include them, and every value comes from a block run at
        the corner.
-     - Belongs to the model, which is not built yet (row model_s21 pending).
+     - Cin, the pads' and the drain node's capacitances are model parameters,
+       and each passive value comes from a block run at the corner. Row
+       model_s21 at the four corners: 0.12, 0.09, 0.10 and 0.13 dB (limit 0.5),
+       ff_cold included. The planted fault tests/faults/dac_code_bits_crossed.patch
+       moves it past the limit (0.74 dB at tt). Covered.
    * - R4-5
      - medium
      - With the layout keys set, every row of signoff/lna.toml runs on the extracted

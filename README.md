@@ -38,8 +38,9 @@ the transient, and the kit's models. The sign-off tool labels these rows "on the
 schematic" because lna_pd is not drawn. In the table below each cell gives the
 extracted figure from `signoff run signoff/lna.toml` first and, in parentheses,
 the schematic figure from `signoff sim signoff/lna.toml sp dac tran --schematic`,
-which puts each drawn block's estimated loads back. The Verilog-A model is not
-built yet, so no figure comes from the model. RF figures are after trim: the
+which puts each drawn block's estimated loads back. Rows marked "model" come
+from the Verilog-A model, built from block runs at the same corner on the
+extracted blocks. RF figures are after trim: the
 code is picked at 27 C and 1.8 V with the corner's process and held at the
 corner's supply and temperature.
 
@@ -59,6 +60,12 @@ corner's supply and temperature.
 | DAC INL / DNL (LSB) | at most 0.5 | 0.0004 / 0.0002 (0.0004 / 0.0001) | 0.0009 / 0.0004 (0.0009 / 0.0002) | 0.0003 / 0.0002 (0.0003 / 0.0001) | 0.0004 / 0.0002 (0.0003 / 0.0001) | dac |
 | core alone: NF at 2.4 GHz (dB) | at most 4.5 | 1.60 (1.61) | 2.08 (2.03) | 1.27 (1.24) | 1.14 (1.17) | core |
 | mirror ratio error, codes 0, 8, 15 (%) | at most 15 | 3.6 (4.6) | 6.7 (3.9) | 6.6 (4.5) | 6.2 (12.2) | mirror |
+| \|model S21 - transistor S21\| (dB) | at most 0.5 | 0.12 | 0.09 | 0.10 | 0.13 | model |
+| IIP3, model (dBm) | at least -12 at tt | -2.3 | -4.2 | -4.1 | -3.0 | model |
+| IIP3, the amplifier's own two-tone (dBm) | printed | -3.5 | | | | model |
+| NF, model (dB) | printed | 1.69 | 2.20 | 1.33 | 1.19 | model |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | logic |
+| flow: violations, worst setup / hold slack (ns) | 0, at least 0 | 0, 5.40 / 0.19 | | | | flow |
 
 The trim target, 16.28 dB, is the extracted typical S21 (tt, code 8, 27 C,
 1.8 V). The schematic reads 0.64 dB more there, because the estimated loads were
@@ -68,8 +75,11 @@ schematic figure, not a failure of the extracted design. Over 30 fixed-seed
 mismatch samples on the mirror and the DAC at tt, the trimmed error stays at
 0.060 dB or less (row trim_mismatch), while the reset code alone would leave up
 to 0.35 dB (row trim_untrimmed_mismatch). NF is 1.61 dB at tt against the 3.5 dB
-stretch row. IIP3 and the model's agreement with the transistors are not
-measured yet. The core alone and the mirror rows come from signoff/lna_core.toml
+stretch row, and the model's IIP3, -2.3 dBm, meets the -10 dBm stretch row; the
+model reads 1.2 dB more IIP3 than the amplifier's own two-tone at tt. The logic
+runs in Icarus (RTL, and the reset test on the synthesised netlist too), and the
+flow row comes from the kit's stock OpenROAD flow at its slow and fast corners
+with a 5% derate. The core alone and the mirror rows come from signoff/lna_core.toml
 and signoff/lna_mirror.toml, on the block with its next stage as load; each
 drawn block passes DRC and LVS there.
 
@@ -79,12 +89,18 @@ drawn block passes DRC and LVS there.
 | lna_mirror | 91.7 x 26.5 | 2,430 | layout |
 | lna_dac | 229.3 x 25.6 | 5,883 | layout |
 | lna_pd | | about 100 | estimate: four small devices and their ties, not drawn |
-| lna_ctrl | | about 1,000 | estimate: 497 um2 of cells after synthesis, placed at 50% |
-| macro | | about 54,000 | estimate: the blocks (47,300) and 15% for the wiring between them |
+| lna_ctrl | 50 x 50 | 2,500 | routed by the stock OpenROAD flow (65 cells, core 1,506) |
+| macro | | about 56,000 | estimate: the blocks (48,800) and 15% for the wiring between them |
 
-![S-parameters and K](doc/plots/sparameters.png)
+![S-parameters](doc/plots/sparameters.png)
+
+![Noise figure](doc/plots/noise_figure.png)
+
+![Rollett K](doc/plots/stability.png)
 
 ![Trim table](doc/plots/trim_table.png)
+
+![Two-tone linearity](doc/plots/linearity.png)
 
 ![lna_core layout](doc/plots/lna_core_layout.png)
 
@@ -93,8 +109,9 @@ drawn block passes DRC and LVS there.
 ![lna_dac layout](doc/plots/lna_dac_layout.png)
 
 The plots are drawn by `make plots` (scripts/plot_results.py and
-scripts/plot_layout.py) from the sp runs of the last sign-off and the GDS files
-in build/layout.
+scripts/plot_layout.py) from the sp and model runs of the last sign-off, the
+model sweep (`make model-sweep`) and the GDS files in build/layout. `make
+touchstone` writes an S2P file per corner into build/touchstone.
 
 ## Getting started
 
@@ -110,15 +127,14 @@ prints the pending list:
     make check
 
 The project needs the sign-off tool `signoff` on the PATH. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. The three block configurations
-end in `SIGNOFF PASS`. signoff/lna.toml ends in `SIGNOFF OPEN`, because the rows
-and parts listed in signoff/pending (the Verilog-A model, the logic bench, the
-OpenROAD flow and two planted faults) are not built yet. The project also needs
-ngspice 45 with libngspice, xschem, Magic, netgen and KLayout (which the sign-off
-runs for DRC and LVS), Yosys with read_slang, Icarus Verilog, the SKY130 kit
-(sky130A) under $PDK_ROOT and Python 3.11 or newer. The Makefile makes a virtual
+verdict, and only `SIGNOFF PASS` is signed off. All four configurations end in
+`SIGNOFF PASS`, and signoff/pending is empty. The project also needs ngspice 45
+with libngspice, xschem, Magic, netgen and KLayout (which the sign-off runs for
+DRC and LVS), Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD with
+OpenROAD-flow-scripts in $FLOW_HOME, the SKY130 kit (sky130A) under $PDK_ROOT
+and Python 3.11 or newer. The Makefile makes a virtual
 environment in .venv and installs the lagoon_gain package there; `.ci/run`
-checks the tools, installs what is missing and runs `make check`. On a fresh clone with an empty HOME on 8 cores, `.ci/run` took 10 minutes (601 s), of which `signoff run signoff/lna.toml` took about 8.
+checks the tools, installs what is missing and runs `make check`. On a fresh clone with an empty HOME on 8 cores, `.ci/run` took 14 minutes (828 s), of which `signoff run signoff/lna.toml` took about 12 (its rows 6, its five planted faults 6).
 
 One bench at one corner, while working:
 
@@ -165,8 +181,11 @@ details.
 | layout/ | Magic scripts of lna_core, lna_mirror and lna_dac |
 | spice/ | ind_q15 (lumped inductor, Q 15), lna_analog, lna_top, and each drawn block's estimated loads in spice/loads |
 | rtl/ | lna_ctrl register block |
+| tb/ | lna_ctrl testbench, reset test and the real-valued model of the analog part |
+| flow/ | lna_ctrl through the stock OpenROAD flow, and its timing report |
+| model/ | Verilog-A model of the amplifier |
 | lagoon_gain/ | trim procedure, RF measurements, ngspice session |
-| benches/ | sp, tran and core (command benches), dac, mirror and dac_compliance (decks), crossing corners |
+| benches/ | sp, tran, core, model, logic and flow (command benches), dac, mirror and dac_compliance (decks), crossing corners |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | scripts/ | synthesis, netlist conversion, plots |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
