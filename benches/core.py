@@ -52,12 +52,7 @@ xcore_loads rfin lg_in gate source drain rfout 0 lna_core_loads
 
 
 def lumped_inductors():
-    """The xlg, xls and xld lines of lna_analog, so both benches use one set of values."""
-    lines = [line for line in (rfbench.ROOT / "spice/lna_analog.spice").read_text().splitlines()
-             if line.split()[:1] in (["xlg"], ["xls"], ["xld"])]
-    if len(lines) != 3:
-        sys.exit("core: lna_analog.spice does not hold exactly xlg, xls and xld")
-    return "\n".join(lines).replace(" vss ", " 0 ")
+    return "\n".join(rfbench.lumped_inductors().values()).replace(" vss ", " 0 ")
 
 
 def main():

@@ -12,7 +12,7 @@ import numpy as np
 import rfbench
 from lagoon_gain import linearity, rf
 from lagoon_gain.linearity import LinearityError
-from lagoon_gain.spice import Session, SpiceError
+from lagoon_gain.spice import VOLTAGE_DENSITY, Session, SpiceError
 from lagoon_gain.trim import TrimError
 
 OSDI = rfbench.ROOT / "build/model/lna.osdi"
@@ -63,26 +63,14 @@ def wire_lines():
 
 
 def inductor_lines():
-    lines = [line.split() for line in (rfbench.ROOT / "spice/lna_analog.spice").read_text().splitlines()
-             if line.split()[:1] in (["xlg"], ["xls"], ["xld"])]
-    if len(lines) != 3:
-        sys.exit("model: lna_analog.spice does not hold exactly xlg, xls and xld")
-    return {words[0][1:]: words[3:] for words in lines}
-
-
-def code_drivers():
-    text = ".param bit0=0 bit1=0 bit2=0 bit3=1\n"
-    for bit in range(4):
-        text += f"vbit{bit} in{bit} 0 {{bit{bit}*vdd}}\n"
-        text += rfbench.driver(f"buf{bit}", f"in{bit}", f"code{bit}")
-    text += "vpdin inpd 0 0\n" + rfbench.driver("bufpd", "inpd", "pd")
-    return text
+    """Each lumped inductor's words after its two nodes (ind_q15 and its value), by name."""
+    return {name: line.split()[3:] for name, line in rfbench.lumped_inductors().items()}
 
 
 def bias_deck(corner):
     """Mirror, DAC and switch with their loads, and a current probe at the gate port."""
     text = "lagoon-gain bias chain block run\n" + rfbench.includes(corner)
-    text += rfbench.surroundings() + code_drivers() + wire_lines()
+    text += rfbench.surroundings() + rfbench.code_drivers() + wire_lines()
     text += """
 xmirror nbias gate vdd 0 lna_mirror
 xdac iref nbias code0 code1 code2 code3 vdd 0 lna_dac
@@ -187,8 +175,7 @@ def staircase_lines():
 
 def transistor_tran_deck(corner, code, source, name):
     text = f"lagoon-gain {name}\n" + rfbench.includes(corner)
-    text += code_drivers().replace(".param bit0=0 bit1=0 bit2=0 bit3=1",
-                                   " ".join([".param"] + [f"bit{bit}={(code >> bit) & 1}" for bit in range(4)]))
+    text += rfbench.code_drivers(code)
     text += rfbench.surroundings() + source
     text += "xdut rfin rfout vdd 0 iref code0 code1 code2 code3 pd lna_analog\n.end\n"
     path = corner.folder / f"{name}.sp"
@@ -271,7 +258,7 @@ def drain_noise(session):
     """PSD of the drain port's short-circuit noise current, A^2/Hz."""
     session.command(f"noise v(sense) vgate lin 1 {rfbench.FREQUENCY} {rfbench.FREQUENCY} 1")
     value, kind = session.vector_with_type("onoise_spectrum")
-    return float(value[0]) ** 2 if kind == 5 else float(value[0])
+    return float(value[0]) ** 2 if kind == VOLTAGE_DENSITY else float(value[0])
 
 
 def model_parameters(y, noise_psd, temp, bias_admittance, inductors):

@@ -154,10 +154,29 @@ def driver(name, source, net):
     return f"x{name} {source} 0 0 logic logic {net} sky130_fd_sc_hd__buf_2\n"
 
 
+def code_drivers(code=RESET_CODE):
+    """Code bits and pd (low) held by buf_2 cells; alterparam bitN changes the code."""
+    text = ".param " + " ".join(f"bit{bit}={(code >> bit) & 1}" for bit in range(4)) + "\n"
+    for bit in range(4):
+        text += f"vbit{bit} in{bit} 0 {{bit{bit}*vdd}}\n"
+    text += "vpdin inpd 0 0\n"
+    for bit in range(4):
+        text += driver(f"buf{bit}", f"in{bit}", f"code{bit}")
+    return text + driver("bufpd", "inpd", "pd")
+
+
+def lumped_inductors():
+    """The xlg, xls and xld lines of lna_analog by name, so every bench uses one set of values."""
+    lines = {line.split()[0][1:]: line for line in (ROOT / "spice/lna_analog.spice").read_text().splitlines()
+             if line.split()[:1] in (["xlg"], ["xls"], ["xld"])}
+    if len(lines) != 3:
+        sys.exit("bench: lna_analog.spice does not hold exactly xlg, xls and xld")
+    return lines
+
+
 def analog_deck(corner, extra_decoupling="0"):
     """Deck for the small-signal runs: lna_analog with code and pd held by buf_2 cells."""
     text = "lagoon-gain small-signal bench\n" + includes(corner)
-    text += ".param bit0=0 bit1=0 bit2=0 bit3=1\n"
     text += surroundings(extra_decoupling)
     text += """
 * ports
@@ -165,15 +184,8 @@ vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 * code and power-down drivers
-vbit0 in0 0 {bit0*vdd}
-vbit1 in1 0 {bit1*vdd}
-vbit2 in2 0 {bit2*vdd}
-vbit3 in3 0 {bit3*vdd}
-vpdin inpd 0 0
 """
-    for bit in range(4):
-        text += driver(f"buf{bit}", f"in{bit}", f"code{bit}")
-    text += driver("bufpd", "inpd", "pd")
+    text += code_drivers()
     text += "\nxdut rfin rfout vdd 0 iref code0 code1 code2 code3 pd lna_analog\n.end\n"
     path = corner.folder / "sp_bench.sp"
     path.write_text(text)
@@ -244,9 +256,13 @@ def noise_figure(session):
     session.command(f"noise v(rfout) vport1 lin 1 {FREQUENCY} {FREQUENCY} 1")
     output_psd, devices = noise_contributions(session)
     input_psd = float(abs(session.vector("inoise_spectrum")[0])) ** 2
+    return source_referred_nf(output_psd, input_psd), rf.contribution_table(devices, output_psd)
+
+
+def source_referred_nf(output_psd, input_psd):
+    """NF with the source's share of the output noise taken at 290 K, from one frequency's PSDs."""
     source_psd = 4 * BOLTZMANN * 290.0 * PORT_OHMS * output_psd / input_psd
-    figure = rf.noise_figure_db(output_psd + source_psd, source_psd, 290.0 - 273.15)
-    return figure, rf.contribution_table(devices, output_psd)
+    return rf.noise_figure_db(output_psd + source_psd, source_psd, 290.0 - 273.15)
 
 
 def print_noise_table(contributions, condition=""):

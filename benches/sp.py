@@ -60,11 +60,8 @@ def noise_sweep(session, path):
     freqs = session.vector("frequency", spectra[0]).real
     output_psd = np.abs(session.vector("onoise_spectrum", spectra[0])) ** 2
     input_psd = np.abs(session.vector("inoise_spectrum", spectra[0])) ** 2
-    source_psd = 4 * rfbench.BOLTZMANN * 290.0 * rfbench.PORT_OHMS * output_psd / input_psd
-    figures = np.array([
-        rf.noise_figure_db(float(output + source), float(source), 290.0 - 273.15)
-        for output, source in zip(output_psd, source_psd)
-    ])
+    figures = np.array([rfbench.source_referred_nf(float(output), float(noise))
+                        for output, noise in zip(output_psd, input_psd)])
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["frequency", "nf_db"])

@@ -20,7 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from lagoon_gain import trim  # noqa: E402
+from lagoon_gain import linearity, trim  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
@@ -181,12 +181,15 @@ def trim_plot(runs, output):
 
 
 def intercept(points):
-    """Offsets of the slope-1 and slope-3 lines through two-tone points, and IIP3."""
+    """Offsets of the slope-1 and slope-3 lines through two-tone points, and IIP3.
+
+    The points are only drawn here, so their slope is shown, not checked.
+    """
+    _, iip3 = linearity.intercept(points["input_dbm"], points["fundamental_dbm"], points["im3_dbm"],
+                                  check_slope=False)
     fundamental = sum(out - level for level, out in zip(points["input_dbm"], points["fundamental_dbm"]))
-    im3 = sum(out - 3 * level for level, out in zip(points["input_dbm"], points["im3_dbm"]))
     fundamental /= len(points["input_dbm"])
-    im3 /= len(points["input_dbm"])
-    return fundamental, im3, (fundamental - im3) / 2
+    return fundamental, fundamental - 2 * iip3, iip3
 
 
 def linearity_plot(model_sweep, two_tone, output):
