@@ -134,7 +134,7 @@ DRC and LVS), Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD with
 OpenROAD-flow-scripts in $FLOW_HOME, the SKY130 kit (sky130A) under $PDK_ROOT
 and Python 3.11 or newer. The Makefile makes a virtual
 environment in .venv and installs the lagoon_gain package there; `.ci/run`
-checks the tools, installs what is missing and runs `make check`. On a fresh clone with an empty HOME on 8 cores, `.ci/run` took 14 minutes (828 s), of which `signoff run signoff/lna.toml` took about 12 (its rows 6, its five planted faults 6).
+checks the tools, installs what is missing and runs `make check`. On a fresh clone with an empty HOME on 8 cores, `.ci/run` took 19 minutes (1120 s), of which `signoff run signoff/lna.toml` took about 17 (its rows 9, its five planted faults 8).
 
 One bench at one corner, while working:
 
