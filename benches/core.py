@@ -14,7 +14,7 @@ JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' 
              "nrd='0.29 / W' nrs='0.29 / W'")
 BIAS = f"""
 ibias vdd nbias 300u
-xm3 replica nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=12 {JUNCTIONS}
+xm3 replica nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=24 {JUNCTIONS}
 xm4 nbias vdd replica 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 {JUNCTIONS}
 cbias nbias 0 2p
 rbias nbias gate 40k

@@ -32,7 +32,7 @@ Xbuf_code3 code3_in 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 * the mirror's bias capacitor
 Xdac iref nbias code0 code1 code2 code3 vdd 0 lna_dac
 Vm3 nbias m3 0
-XM3 m3 m3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XM3 m3 m3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 Cnbias nbias 0 2p
 
@@ -65,7 +65,7 @@ let inl = (current - current[0]) / lsb - vector(16)
 let dnl = (current[1,15] - current[0,14]) / lsb - 1
 let inl_lsb = vecmax(abs(inl))
 let dnl_lsb = vecmax(abs(dnl))
-* span against I_nom, 24 units of 12.5 uA
+* span against I_nom, 12 units of 25 uA
 let span_low = current[0] / 300u
 let span_high = current[15] / 300u
 print inl_lsb

@@ -4,13 +4,13 @@
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 
-* Mirror input from the DAC at codes 0, 8 and 15 (16, 24 and 31 units of 12.5 uA)
+* Mirror input from the DAC at codes 0, 8 and 15 (4, 12 and 19 units of 25 uA)
 Iin vdd nbias 300u
 Xmirror nbias gate vdd 0 lna_mirror
 
 * Load: kit devices of M1's and M2's size as in the core, with Ls's loss
 * under the source and the cascode's drain at vdd through Ld's loss
-XM1 cascode_source gate source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=240 nf=120 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XM1 cascode_source gate source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=240 nf=240 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XM2 drain vdd cascode_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=20 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
@@ -23,9 +23,9 @@ set num_threads=1
 let ratio_error = vector(3)
 let m1_vds = vector(3)
 let inputs = vector(3)
-let inputs[0] = 200u
+let inputs[0] = 100u
 let inputs[1] = 300u
-let inputs[2] = 387.5u
+let inputs[2] = 475u
 let index = 0
 while index < 3
   let current = inputs[index]

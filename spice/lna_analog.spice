@@ -7,11 +7,10 @@ xdac iref nbias code0 code1 code2 code3 vdd vss lna_dac
 xpd pd iref nbias vdd vss lna_pd
 
 * off-chip of the drawn core
-xlg lg_in gate ind_q15 inductance=9.5n
+xlg lg_in gate ind_q15 inductance=8.5n
 xls source vss ind_q15 inductance=0.3n
-* Ld with the output match peaks the output near 2.1 GHz, below the
-* carrier, where the MIM corners' pull on the tank and on Cs nearly cancel
-xld vdd drain ind_q15 inductance=14n
+* Ld with the output match is matched best a little above the band
+xld vdd drain ind_q15 inductance=7n
 
 * Estimated loads inside each drawn block, included by the benches only
 * while that block runs as schematic (spice/loads/)

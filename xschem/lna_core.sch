@@ -11,14 +11,19 @@ through R_bias, past the 1.28 us wake-up.
 Bottom plate on rfin, the 50 ohm side.} -80 -300 0 0 0.2 0.2 {}
 T {Cex 6 x 6 um = 0.08 pF across gate and source.
 With M1's own 0.37 pF the MIM is a fifth of Ctot, so the
-cap corners hardly tune the input; Lg 9.5 nH resonates it.
+cap corners hardly tune the input. Lg 8.5 nH resonates it
+a little above the band, which halves the input's own
+downward tilt of S21 across 2.400 to 2.4835 GHz.
 Ls 0.3 nH puts Re(Zin) = gm Ls / Ctot a little under 50 ohm,
-where S21 follows gm more steeply (S11 -14 dB at tt).
+where S21 follows gm more steeply (S11 near -11 dB at tt).
 Bottom plate on the source, the low-impedance side.} 220 -300 0 0 0.2 0.2 {}
-T {M1: 240 um in 120 fingers of 2 um, L 0.15.
+T {M1: 240 um in 240 fingers of 1 um, L 0.15.
 0.0125 mA/um at 3 mA, near weak inversion, so gm follows
 the trim current (gm ~ I^0.6) instead of saturating, and
-Vgs near 0.75 V leaves the DAC stack headroom at 1.71 V.} 520 -300 0 0 0.2 0.2 {}
+Vgs near 0.75 V leaves the DAC stack headroom at 1.71 V.
+1 um fingers, contacted at one end, bring the gate
+resistance to about 1 ohm; drawn as ten rows of 24,
+each a copy of M3's row.} 520 -300 0 0 0.2 0.2 {}
 T {M2: 40 um in 20 fingers, L 0.15.
 Narrow enough that its drain adds little to the tank,
 wide enough that Vgs2 keeps 0.5 to 0.8 V across M1,
@@ -26,16 +31,17 @@ ample for M1 near weak inversion.} 880 -300 0 0 0.2 0.2 {}
 T {Cascode gate: 1 kohm from vdd and 2 x 20 x 20 um
 (1.6 pF), so the gate stays an AC ground
 when vdd moves on the supply feed.} 1240 -300 0 0 0.2 0.2 {}
-T {R_damp 2.85 x 5 um, about 0.6 kohm across Ld.
-With Ld 14 nH (Q 15) and the matched load the loaded
-Q is near 1.2, so the MIM corners move the output
-by tenths of a dB, not dB.} 1600 -300 0 0 0.2 0.2 {}
-T {Output match: series Cs 15 x 15 um (0.46 pF) and
-shunt Cp 6 x 6 um (0.08 pF, with the 100 fF load).
-With Ld the output peaks near 2.1 GHz, below the carrier.
-There a high MIM corner lowers the peak but passes more
-of the drain swing through Cs, and the two nearly cancel:
-the cap corners move S21 by under 0.05 dB at code 8.} 2000 -300 0 0 0.2 0.2 {}
+T {R_damp 2.85 x 3.5 um, about 0.43 kohm across Ld.
+With Ld 7 nH (Q 15) it is three quarters of the drain's
+real part, which the output match brings to 50 ohm
+with a loaded Q near 2, so the MIM corners move the
+output by tenths of a dB, not dB.} 1600 -300 0 0 0.2 0.2 {}
+T {Output match: series Cs 19 x 19 um (0.75 pF) and
+shunt Cp 14 x 14 um (0.41 pF, with the 100 fF load).
+With Ld the output is matched best near 2.55 GHz, a
+little above the band, so S21 rises across 2.400 to
+2.4835 GHz against the input's fall and S22 stays
+under -10 dB at both band edges at the MIM corners.} 2000 -300 0 0 0.2 0.2 {}
 T {vdd decoupling: 23 x 30 x 30 um = 42 pF.
 Puts the resonance with the 0.5 nH feed near
 1.1 GHz, far below the carrier.} 2400 -300 0 0 0.2 0.2 {}
@@ -45,7 +51,7 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=rfin}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=source}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=240 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=240 nf=240 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=cascode_source}
 C {lab_pin.sym} 580 0 0 1 {name=l6 lab=gate}
 C {lab_pin.sym} 620 30 0 0 {name=l7 lab=source}
@@ -62,14 +68,14 @@ C {lab_pin.sym} 1280 0 0 1 {name=l15 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 0 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1450 -30 0 0 {name=l16 lab=cascode_gate}
 C {lab_pin.sym} 1450 30 0 0 {name=l17 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1660 0 0 0 {name=R2 W=2.85 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1660 0 0 0 {name=R2 W=2.85 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1660 -30 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 1660 30 0 0 {name=l19 lab=drain}
 C {lab_pin.sym} 1640 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C4 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C4 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2060 -30 0 0 {name=l21 lab=drain}
 C {lab_pin.sym} 2060 30 0 0 {name=l22 lab=rfout}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 0 0 0 {name=C5 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 0 0 0 {name=C5 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 0 {name=l23 lab=rfout}
 C {lab_pin.sym} 2220 30 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 0 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=23 spiceprefix=X}

@@ -8,13 +8,14 @@ C {iopin.sym} -400 -100 0 0 {name=p1 lab=nbias}
 C {opin.sym} -400 -70 0 0 {name=p2 lab=gate}
 C {iopin.sym} -400 -40 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -10 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=M3 L=0.15 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=M3 L=0.15 W=24 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 50 0 1 {name=l1 lab=replica}
 C {lab_pin.sym} -20 80 0 0 {name=l2 lab=nbias}
 C {lab_pin.sym} 20 110 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 80 0 1 {name=l4 lab=vss}
-T {M3: M1 / 10 with the same 2 um finger,
-so M1 carries ten times the M3 current} 100 60 0 0 0.25 0.25 {}
+T {M3: M1 / 10, 24 fingers of 1 um drawn as one row of
+M1 with its end dummies, so M1 carries ten times the M3
+current and the stress at the row ends matches} 100 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=M4 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l5 lab=nbias}
 C {lab_pin.sym} -20 -40 0 0 {name=l6 lab=vdd}
