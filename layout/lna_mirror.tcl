@@ -1,168 +1,121 @@
-# lna_mirror layout: M3 with end dummies and M4 in one p-tap ring, R_bias below, C_bias beside
+# lna_mirror layout: M3 row and M4 in one p-tap ring, R_bias below, C_bias beside
 
-# Rename the start-up cell instead of loading a new one, so that writeall finds no
-# unnamed cell to save.
-snap internal
-cellname rename (UNNAMED) lna_mirror
+source [file join [file dirname [info script]] draw.tcl]
 
-set origin {0 0}
+begin_cell lna_mirror
 
-proc um {value} {
-    return [expr {int(round($value / 0.005))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    lassign $::origin ox oy
-    box values [expr {$x1 + $ox}]um [expr {$y1 + $oy}]um [expr {$x2 + $ox}]um [expr {$y2 + $oy}]um
-    paint $layer
-}
-
-# Vias centred on (x, y), with the metal surrounds of the kit's via generators
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
-}
-
-# Kit device with its own origin placed at (x, y) of the current frame
-proc device {name type x y orient args} {
-    lassign $::origin ox oy
-    box 0 0 0 0
-    magic::gencell sky130::$type $name {*}$args
-    set cell [instance list celldef $name]
-    select cell $name
-    delete
-    getcell $cell $orient child 0 0 parent [um [expr {$x + $ox}]] [um [expr {$y + $oy}]]
-    identify $name
-    select clear
-}
-
-# P-tap ring on the centre line x1 y1 x2 y2, with contacts kept clear of the corners
-proc tap_ring {x1 y1 x2 y2} {
-    foreach {layer half} {psd 0.085 li 0.085 m1 0.115} {
-        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
-        rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
-        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
-        rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
-    }
-    foreach layer {psc mcon} {
-        rect $layer [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
-        rect $layer [expr {$x1 + 0.3}] [expr {$y2 - 0.085}] [expr {$x2 - 0.3}] [expr {$y2 + 0.085}]
-        rect $layer [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
-        rect $layer [expr {$x2 - 0.085}] [expr {$y1 + 0.3}] [expr {$x2 + 0.085}] [expr {$y2 - 0.3}]
-    }
-}
-
-proc pin {name layer index x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
-
-# Floorplan. The nbias riser at x = -3.87 in the transistor block lands on the
-# left terminal of R_bias, 44 um left of its centre.
+# Floorplan. The nbias riser of the transistor block, 6.9 um left of M3's
+# centre, lands on the left terminal of R_bias, 44 um left of its centre.
 set res_x 45.855
 set res_y 1.12
-set block_x [expr {$res_x - 44.0 + 3.87}]
-set block_y 5.12
-set cap_x 38.455
+set block_x [expr {$res_x - 44.0 + 6.9}]
+set block_y 5.215
+set cap_x 44.4
 set cap_y 14.57
 set top_y [expr {$cap_y + 11.93}]
+set m4_x 8.4
+
+# Block frame, about the centre of M3
+proc block_rect {layer x1 y1 x2 y2} {
+    global block_x block_y
+    rect $layer [expr {$block_x + $x1}] [expr {$block_y + $y1}] [expr {$block_x + $x2}] [expr {$block_y + $y2}]
+}
+
+# One via1 cut on a 0.23 um diffusion column. Metal1 is widened to the via's
+# 0.26 um over its whole enclosure, since the kit wants 0.085 um on both ends
+# of one axis across the full width of the cut.
+proc column_via {x y} {
+    block_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    block_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc column_x {k} {
+    return [expr {-6.24 + 0.48 * $k}]
+}
 
 # Passives
-device R_bias sky130_fd_pr__res_high_po_0p69 $res_x $res_y 90 w 0.69 l 86
-device C_bias sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y 90 w 22 l 22 nx 1 ny 2
+kit_device R_bias sky130_fd_pr__res_high_po_0p69 $res_x $res_y w 0.69 l 86 orient 90
+kit_device C_bias sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 22 l 22 nx 1 ny 2 orient 90
 
-# Transistor block, drawn about the centre of M3. A dummy with one gate contact
-# is centred on its bounding box, so it is shifted by 0.155 to line up with M3.
-set origin [list $block_x $block_y]
-device M3 sky130_fd_pr__nfet_01v8 0 0 0 w 2 l 0.15 nf 12 guard 0
-device dummy_left sky130_fd_pr__nfet_01v8 -3.10 0.155 0 w 2 l 0.15 nf 1 guard 0 topc 1 botc 0
-device dummy_right sky130_fd_pr__nfet_01v8 3.10 -0.155 0 w 2 l 0.15 nf 1 guard 0 topc 0 botc 1
-device M4 sky130_fd_pr__nfet_01v8 5.1 0 0 w 2 l 0.15 nf 4 guard 0
-tap_ring -4.7 -2.5 7.3 2.5
+# Transistors and their ring
+kit_device M3 sky130_fd_pr__nfet_01v8 $block_x $block_y w 1 l 0.15 nf 26 guard 0
+kit_device M4 sky130_fd_pr__nfet_01v8 [expr {$block_x + $m4_x}] $block_y w 2 l 0.15 nf 4 guard 0
+tap_ring [expr {$block_x - 7.7}] [expr {$block_y - 2.3}] [expr {$block_x + 10.8}] [expr {$block_y + 2.3}] 0.4
 
-# M3 sources and drains
-for {set k 0} {$k <= 12} {incr k} {
-    set x [expr {-2.88 + 0.48 * $k}]
-    if {$k % 2 == 0} {
-        via1 $x -0.6
+# M3 columns: 0 and 26 belong to the dummies, odd ones are the source (vss)
+# and even ones the drain (replica)
+for {set k 0} {$k <= 26} {incr k} {
+    if {$k % 2 == 1 || $k == 0 || $k == 26} {
+        column_via [column_x $k] -0.25
     } else {
-        via1 $x 0.6
+        column_via [column_x $k] 0.25
     }
 }
-rect m2 -3.01 -0.78 3.01 -0.42
-rect m2 -2.53 0.42 5.71 0.78
-via1 4.62 0.6
-via1 5.58 0.6
+block_rect metal2 -6.4 -0.38 6.4 -0.12
 
-# Dummies tied to the ring
-rect m1 -3.435 0.9 -2.765 2.5
-rect m1 2.765 -2.5 3.435 -0.9
-
-# Gate rows of M3 and the drain of M4 (nbias)
-rect m1 -2.305 1.16 4.255 1.39
-rect m1 4.025 0.9 4.255 1.39
-rect m1 -4.05 -1.39 2.305 -1.16
-via1 -3.87 -1.52
-via1 -2.16 1.83
-rect m1 -2.305 1.16 -2.015 1.96
-rect m2 -4.0 [expr {$res_y - $block_y - 0.18}] -3.74 2.01
-rect m2 -4.0 1.65 -2.03 2.01
-via1 -3.87 [expr {$res_y - $block_y}]
-foreach x {4.14 5.1 6.06} {
-    via1 $x 0
+# Replica strap on to the sources of M4 (its columns 0, 2 and 4)
+foreach dx {-0.96 0 0.96} {
+    column_via [expr {$m4_x + $dx}] 0.25
 }
-rect m2 4.01 -0.18 6.19 0.18
+block_rect metal2 -5.44 0.12 [expr {$m4_x + 1.12}] 0.38
 
-# M4 gate (vdd)
-rect m1 4.715 1.16 6.75 1.39
-rect m1 4.235 -1.39 6.75 -1.16
-rect m1 6.45 -1.39 6.75 1.39
-via1 6.6 0
-rect m2 6.47 -0.18 6.73 [expr {$top_y - $block_y}]
+# The generator puts the poly contact of finger 0 below the row and that of
+# finger 25 above it, so the left dummy is tied at the bottom and the right one
+# at the top. Each tie joins the dummy's gate, its outer column and the row's
+# end column, and runs on to the ring.
+block_rect metal1 -6.37 -0.89 -5.63 -0.09
+block_rect metal1 -6.2 -1.95 -5.8 -0.89
+block_rect metal1 5.645 0.45 6.355 0.89
+block_rect metal1 5.8 0.89 6.2 1.95
 
-# nbias up to the top plate of C_bias
-rect m2 4.72 -0.55 5.0 0
-via2 4.86 -0.55
-rect m3 4.71 -0.55 5.01 3.3
-via3 4.86 3.3
-set origin {0 0}
+# M3 gates (nbias): fingers 1 to 23 odd above the row, 2 to 24 even below
+block_rect metal1 -7.03 0.66 5.185 0.89
+block_rect metal1 -5.185 -0.89 6.88 -0.66
+
+# nbias riser at the left end of the row, from R_bias up to C_bias's stack
+block_rect metal2 -7.03 [expr {$res_y - $block_y - 0.16}] -6.77 1.8
+column_via -6.9 0.775
+via_stack [expr {$block_x - 7.15}] [expr {$block_y + 1.3}] [expr {$block_x - 6.65}] [expr {$block_y + 1.8}] 2 4
+column_via -6.9 [expr {$res_y - $block_y}]
+
+# The lower gate strap reaches metal2 through a pad hung below it. A via on
+# the strap itself would come too close to the 1 um columns.
+block_rect metal1 -5.2 -1.3 -4.88 -0.66
+column_via -5.04 -1.07
+block_rect metal2 -7.03 -1.2 -4.88 -0.94
+
+# Drain of M4 (its columns 1 and 3) to the lower gate strap
+column_via 6.75 -0.775
+foreach dx {-0.48 0.48} {
+    column_via [expr {$m4_x + $dx}] -0.775
+}
+block_rect metal2 6.59 -0.905 [expr {$m4_x + 0.64}] -0.645
+
+# M4 gate (vdd), up to the top edge
+block_rect metal1 [expr {$m4_x - 0.865}] -1.39 [expr {$m4_x + 1.65}] -1.16
+block_rect metal1 [expr {$m4_x - 0.385}] 1.16 [expr {$m4_x + 1.65}] 1.39
+block_rect metal1 [expr {$m4_x + 1.35}] -1.39 [expr {$m4_x + 1.65}] 1.39
+column_via [expr {$m4_x + 1.5}] 0
+block_rect metal2 [expr {$m4_x + 1.37}] -0.16 [expr {$m4_x + 1.63}] [expr {$top_y - $block_y}]
+
+# nbias on metal4 to the top plate of C_bias
 set plate_y [expr {$cap_y + 0.47}]
-set stub_x [expr {$cap_x - 23.5}]
-rect m4 [expr {$block_x + 4.6}] [expr {$block_y + 3.14}] [expr {$block_x + 5.12}] [expr {$plate_y + 0.52}]
-rect m4 [expr {$block_x + 4.6}] $plate_y $stub_x [expr {$plate_y + 0.52}]
+rect metal4 [expr {$block_x - 7.15}] [expr {$block_y + 1.3}] [expr {$block_x - 6.65}] [expr {$plate_y + 0.52}]
+rect metal4 [expr {$block_x - 7.15}] $plate_y [expr {$cap_x - 23.3}] [expr {$plate_y + 0.52}]
 
-# Bottom plate of C_bias and the ring of R_bias to vss
-set origin [list $block_x $block_y]
-via1 7.3 -1.2
-rect m2 7.17 -2.22 7.43 -1.02
-via2 7.3 -2.08
-set origin {0 0}
-rect m3 [expr {$block_x + 7.08}] [expr {$cap_y - 11.93}] [expr {$cap_x - 22.9}] [expr {$cap_y - 11.13}]
-rect li [expr {$block_x + 1.0}] [expr {$res_y + 0.9}] [expr {$block_x + 1.4}] [expr {$block_y - 2.5}]
+# Bottom plate of C_bias to the ring
+block_rect metal1 10.7 -1.5 11.5 -1.0
+via_stack [expr {$block_x + 11.0}] [expr {$block_y - 1.5}] [expr {$block_x + 11.5}] [expr {$block_y - 1.0}] 1 3
+rect metal3 [expr {$block_x + 11.0}] [expr {$block_y - 1.5}] [expr {$cap_x - 22.9}] [expr {$block_y - 1.0}]
+
+# Guard ring of R_bias to the ring
+block_rect locali -3.0 [expr {$res_y - $block_y + 0.9}] -2.6 -2.2
 
 # Ports in the schematic's order
 set gate_x [expr {$res_x + 44.0}]
-pin nbias m2 1 [expr {$block_x - 4.0}] [expr {$block_y - 2.9}] [expr {$block_x - 3.74}] [expr {$block_y - 2.7}]
-pin gate m1 2 [expr {$gate_x - 0.5}] [expr {$res_y - 0.2}] [expr {$gate_x + 0.5}] [expr {$res_y + 0.2}]
-pin vdd m2 3 [expr {$block_x + 6.47}] [expr {$top_y - 0.4}] [expr {$block_x + 6.73}] $top_y
-pin vss m1 4 $block_x [expr {$block_y - 2.6}] [expr {$block_x + 1.0}] [expr {$block_y - 2.4}]
+pin nbias metal2 1 [expr {$block_x - 7.03}] [expr {$block_y - 2.8}] [expr {$block_x - 6.77}] [expr {$block_y - 2.4}]
+pin gate metal1 2 [expr {$gate_x - 0.5}] [expr {$res_y - 0.2}] [expr {$gate_x + 0.5}] [expr {$res_y + 0.2}]
+pin vdd metal2 3 [expr {$block_x + $m4_x + 1.37}] [expr {$top_y - 0.4}] [expr {$block_x + $m4_x + 1.63}] $top_y
+pin vss metal1 4 [expr {$block_x - 1.0}] [expr {$block_y - 2.25}] [expr {$block_x + 1.0}] [expr {$block_y - 1.95}]
 
-select clear
-save lna_mirror
-writeall force
-gds write ../lna_mirror.gds
-quit -noprompt
+finish_cell lna_mirror
