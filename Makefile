@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BENCH ?= sp
 CORNER ?= tt
 
-.PHONY: all build netlists ctrl layout model model-sweep venv test bench signoff check decoupling-check crossing-runs dac-compliance plots clean logic flow
+.PHONY: all build netlists ctrl layout model model-sweep venv test bench signoff check decoupling-check ls-runs crossing-runs dac-compliance plots clean logic flow
 
 all: build
 
@@ -112,6 +112,13 @@ decoupling-check: venv build
 dac-compliance: venv build
 	mkdir -p build/signoff
 	$(call design_run,signoff/lna_dac.toml,compliance,tt$(comma)ss_hot$(comma)ss_cold$(comma)ff_cold,,compliance)
+
+# sp with Ls at 0.2 and 0.4 nH beside the design's 0.3 nH, at tt and ss_hot:
+# what a shared return in the source's ground would do to the match
+ls-runs: venv build
+	mkdir -p build/signoff
+	$(call design_run,signoff/lna.toml,sp,tt$(comma)ss_hot,-D source_inductance=0.2n,ls_0p2)
+	$(call design_run,signoff/lna.toml,sp,tt$(comma)ss_hot,-D source_inductance=0.4n,ls_0p4)
 
 # Every bench, the blocks' own included, at the crossings the specification's
 # ranges allow beyond the sign-off's corners (fast and hot at low supply,

@@ -8,16 +8,16 @@ from lagoon_gain import rf
 from lagoon_gain.spice import Session, SpiceError
 
 # Bench bias: kit devices of M3's and M4's size at I_nom, fed to the gate through
-# R_bias's 40 kohm, as the mirror does
-JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
-             "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
-             "nrd='0.29 / W' nrs='0.29 / W'")
+# R_bias's 40 kohm, and the cascode bias at 0.85 vdd from kit resistors, as the
+# mirror does
 BIAS = f"""
 ibias vdd nbias 300u
 xm3 replica nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=24 {JUNCTIONS}
-xm4 nbias vdd replica 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 {JUNCTIONS}
+xm4 nbias cascode replica 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 {JUNCTIONS}
 cbias nbias 0 2p
 rbias nbias gate 40k
+xrtop vdd cascode 0 sky130_fd_pr__res_high_po W=0.35 L=57
+xrbottom cascode 0 0 sky130_fd_pr__res_high_po W=0.35 L=323
 """
 
 
@@ -41,7 +41,7 @@ cpadin rfin 0 100f
 cpadout rfout 0 100f
 
 * core with the same lumped inductors as lna_analog
-xcore rfin lg_in gate source drain rfout vdd 0 lna_core
+xcore rfin lg_in gate source drain rfout cascode vdd 0 lna_core
 xcore_loads rfin lg_in gate source drain rfout 0 lna_core_loads
 {lumped_inductors()}
 .end
@@ -52,7 +52,8 @@ xcore_loads rfin lg_in gate source drain rfout 0 lna_core_loads
 
 
 def lumped_inductors():
-    return "\n".join(rfbench.lumped_inductors().values()).replace(" vss ", " 0 ")
+    lines = [*rfbench.lumped_inductors().values(), rfbench.gate_resistor()[0]]
+    return "\n".join(lines).replace(" vss ", " 0 ")
 
 
 def main():

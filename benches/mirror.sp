@@ -6,17 +6,20 @@ Rsupply supply vdd 1
 
 * Mirror input from the DAC at codes 0, 8 and 15 (4, 12 and 19 units of 25 uA)
 Iin vdd nbias 300u
-Xmirror nbias gate vdd 0 lna_mirror
+Xmirror nbias gate cascode vdd 0 lna_mirror
 
 * Load: kit devices of M1's and M2's size as in the core, with Ls's loss
-* under the source and the cascode's drain at vdd through Ld's loss
-XM1 cascode_source gate source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=240 nf=240 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+* under the source and the cascode's drain at vdd through Ld's loss. M1 is
+* 240 devices of one 1 um finger, as the drawn core extracts: the kit shifts
+* a corner's threshold by the instance's width, so one W=240 instance would
+* part from the extracted M3's fingers at ss and ff.
+XM1 cascode_source gate source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 mult=240 m=240 ad=0.165 as=0.165
++ pd=1.33 ps=1.33 nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+XM2 drain cascode cascode_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=20 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-XM2 drain vdd cascode_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=20 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-Rls source 0 0.35
+Rls source 0 0.3
 Vm1 vdd ld 0
-Rld ld drain 16
+Rld ld drain 7
 
 .control
 set num_threads=1

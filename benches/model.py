@@ -68,11 +68,15 @@ def inductor_lines():
 
 
 def bias_deck(corner):
-    """Mirror, DAC and switch with their loads, and a current probe at the gate port."""
+    """Mirror, DAC and switch with their loads, and a current probe at the gate port.
+
+    The blocks are joined here as the design intends, not read from lna_analog,
+    so that a wiring slip in lna_analog shows as a model-to-transistor difference.
+    """
     text = "lagoon-gain bias chain block run\n" + rfbench.includes(corner)
     text += rfbench.surroundings() + rfbench.code_drivers() + wire_lines()
     text += """
-xmirror nbias gate vdd 0 lna_mirror
+xmirror nbias gate cascode vdd 0 lna_mirror
 xdac iref nbias code0 code1 code2 code3 vdd 0 lna_dac
 xpd pd iref nbias vdd 0 lna_pd
 xmirror_loads nbias gate 0 lna_mirror_loads
@@ -88,10 +92,15 @@ iprobe 0 gate dc 0 ac 1
 
 
 def inductor_deck(corner):
+    """Each lumped inductor alone, Lg with M1's estimated gate resistance in series as in lna_analog."""
     text = "lagoon-gain lumped inductors block run\n"
     text += f".include {rfbench.ROOT / 'spice/ind_q15.spice'}\n"
     for name, rest in inductor_lines().items():
-        text += f"v{name} t{name} 0 dc 0 ac 1\nx{name} t{name} 0 {' '.join(rest)}\n"
+        end = "0"
+        if name == "lg":
+            end = "lg_gate"
+            text += f"rgate_est lg_gate 0 {rfbench.gate_resistor()[1]:.9g}\n"
+        text += f"v{name} t{name} 0 dc 0 ac 1\nx{name} t{name} {end} {' '.join(rest)}\n"
     text += ".end\n"
     path = corner.folder / "inductor_block.sp"
     path.write_text(text)
@@ -101,13 +110,14 @@ def inductor_deck(corner):
 def core_deck(corner, core_netlist, loads, name):
     """lna_core with a voltage source on every port; .params set each port's DC and AC."""
     text = f"lagoon-gain core block run\n.include {corner.header}\n" + core_lines(core_netlist, loads)
-    text += ".param vsup=1.8 vg=0.5 vs=0 vd=1.8\n"
+    text += ".param vsup=1.8 vg=0.5 vs=0 vd=1.8 vcas=1.5\n"
     text += "".join(f".param ac_{port}=0\n" for port in CORE_PORTS)
     dc = {"rfin": "0", "lg_in": "{vg}", "gate": "{vg}", "source": "{vs}", "drain": "{vd}", "rfout": "0"}
     for port in CORE_PORTS:
         text += f"v{port} {port} 0 dc {dc[port]} ac {{ac_{port}}}\n"
     text += """vvdd vdd 0 {vsup}
-xcore rfin lg_in gate source drain rfout vdd 0 lna_core
+vcascode cascode 0 {vcas}
+xcore rfin lg_in gate source drain rfout cascode vdd 0 lna_core
 xcore_loads rfin lg_in gate source drain rfout 0 lna_core_loads
 
 * drain port current as a voltage, for .noise
@@ -133,7 +143,8 @@ vlg_in lg_in 0 {bias['vg']:.9g}
 {emf_lines([(TONES[0], amplitude), (TONES[1], amplitude)]).splitlines()[0].replace("bemf emf 0", "bgate gate tone")}
 vgate tone 0 {bias['vg']:.9g}
 vvdd vdd 0 {bias['vsup']:.9g}
-xcore rfin lg_in gate source drain rfout vdd 0 lna_core
+vcascode cascode 0 {bias['vcas']:.9g}
+xcore rfin lg_in gate source drain rfout cascode vdd 0 lna_core
 xcore_loads rfin lg_in gate source drain rfout 0 lna_core_loads
 """
     if loaded:
@@ -208,11 +219,12 @@ def bias_run(session, corner, code):
     rfbench.configure(session, code, corner.temp, corner.vdd)
     session.command("op")
     gate = float(session.vector("gate").real[0])
+    cascode = float(session.vector("cascode").real[0])
     session.command(f"ac lin 1 {rfbench.FREQUENCY} {rfbench.FREQUENCY}")
     admittance = 1.0 / complex(session.vector("gate")[0])
     if admittance.real <= 0:
         raise SpiceError(f"the bias network's conductance at the gate is {admittance.real:g} S")
-    return gate, admittance
+    return gate, cascode, admittance
 
 
 def inductor_run(session, corner):
@@ -227,18 +239,18 @@ def inductor_run(session, corner):
     return values
 
 
-def core_bias(session, gate, vsup, inductors):
+def core_bias(session, gate, cascode, vsup, inductors):
     """Port DC of the core: the drain current through Ls and Ld moves the source and the drain."""
     source, drain = 0.0, vsup
     for _ in range(3):
-        for name, value in (("vg", gate), ("vs", source), ("vd", drain), ("vsup", vsup)):
+        for name, value in (("vg", gate), ("vs", source), ("vd", drain), ("vsup", vsup), ("vcas", cascode)):
             session.command(f"alterparam {name}={value:.9g}")
         session.command("reset")
         session.command("op")
         current = -float(session.vector("i(vdrain)").real[0])
         source = current * inductors["ls"][1]
         drain = vsup - current * inductors["ld"][1]
-    return {"vg": gate, "vs": source, "vd": drain, "vsup": vsup, "id": current}
+    return {"vg": gate, "vs": source, "vd": drain, "vsup": vsup, "vcas": cascode, "id": current}
 
 
 def y_matrix(session):
@@ -483,11 +495,11 @@ def main():
 
         # block runs at the corner and the trimmed code
         loads = rfbench.block_loads(corner)
-        gate, bias_admittance = bias_run(session, corner, code)
+        gate, cascode, bias_admittance = bias_run(session, corner, code)
         inductors = inductor_run(session, corner)
         session.load(core_deck(corner, corner.netlist, loads, "core_block"))
         session.command(f"option temp={corner.temp}")
-        bias = core_bias(session, gate, corner.vdd, inductors)
+        bias = core_bias(session, gate, cascode, corner.vdd, inductors)
         y = y_matrix(session)
         noise_psd = drain_noise(session)
         parameters = model_parameters(y, noise_psd, corner.temp, bias_admittance, inductors)

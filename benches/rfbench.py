@@ -1,6 +1,7 @@
 """Shared circuit and procedures of the sp and tran testbenches."""
 
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -110,14 +111,14 @@ def block_loads(corner, names=DRAWN):
     return path
 
 
-def includes(corner, *extra):
+def includes(corner, *extra, analog=None):
     cells = pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     try:
         loads = block_loads(corner)
     except ValueError as error:
         sys.exit(f"bench: {error}")
     files = [corner.header, corner.netlist, cells, ROOT / "spice/ind_q15.spice",
-             ROOT / "spice/lna_analog.spice", loads, *extra]
+             analog or ROOT / "spice/lna_analog.spice", loads, *extra]
     for path in files:
         if not Path(path).is_file():
             sys.exit(f"bench: missing {path}")
@@ -174,9 +175,42 @@ def lumped_inductors():
     return lines
 
 
-def analog_deck(corner, extra_decoupling="0"):
-    """Deck for the small-signal runs: lna_analog with code and pd held by buf_2 cells."""
-    text = "lagoon-gain small-signal bench\n" + includes(corner)
+def gate_resistor():
+    """The rgate_est line of lna_analog (M1's estimated gate resistance) and its value in ohm."""
+    lines = [line for line in (ROOT / "spice/lna_analog.spice").read_text().splitlines()
+             if line.split()[:1] == ["rgate_est"]]
+    if len(lines) != 1:
+        sys.exit("bench: lna_analog.spice does not hold exactly one rgate_est")
+    words = lines[0].split()
+    try:
+        value = float(words[3])
+    except (IndexError, ValueError):
+        sys.exit(f"bench: cannot read the value of {lines[0]!r}")
+    if not value > 0:
+        sys.exit(f"bench: rgate_est is {value} ohm")
+    return lines[0], value
+
+
+def source_inductance_copy(corner, inductance):
+    """A copy of lna_analog.spice in the run folder with Ls set to another value, for design runs."""
+    lines = (ROOT / "spice/lna_analog.spice").read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["xls"]]
+    if len(found) != 1 or not re.search(r"inductance=\S+", lines[found[0]]):
+        sys.exit("bench: lna_analog.spice does not hold exactly one xls with an inductance")
+    lines[found[0]] = re.sub(r"inductance=\S+", f"inductance={inductance}", lines[found[0]])
+    path = corner.folder / "lna_analog_ls.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def analog_deck(corner, extra_decoupling="0", source_inductance=""):
+    """Deck for the small-signal runs: lna_analog with code and pd held by buf_2 cells.
+
+    A source inductance other than the design's (design runs only) takes a
+    copy of lna_analog with that Ls.
+    """
+    analog = source_inductance_copy(corner, source_inductance) if source_inductance else None
+    text = "lagoon-gain small-signal bench\n" + includes(corner, analog=analog)
     text += surroundings(extra_decoupling)
     text += """
 * ports

@@ -13,14 +13,19 @@ from lagoon_gain.spice import Session, SpiceError
 from lagoon_gain.trim import TYPICAL_S21_DB, TrimError
 
 NF_SWEEP_TOLERANCE_DB = 0.01
+BAND = (2.400e9, 2.4835e9)
+BAND_CENTRE = 2.44e9
+REJECTION_FREQUENCIES = {"1g9": 1.9e9, "4g8": 4.8e9}
 
 
 def sweep(session):
     # coarse 0.1 to 10 GHz, dense around the supply-feed resonance near 1.1 GHz
-    freqs_a, s_a = rfbench.s_parameters(session, 100, 0.1e9, 10e9)
-    freqs_b, s_b = rfbench.s_parameters(session, 141, 0.6e9, 2.0e9)
-    freqs, index = np.unique(np.concatenate([freqs_a, freqs_b]), return_index=True)
-    merged = {name: np.concatenate([s_a[name], s_b[name]])[index] for name in s_a}
+    # and across the band
+    parts = [rfbench.s_parameters(session, 100, 0.1e9, 10e9),
+             rfbench.s_parameters(session, 141, 0.6e9, 2.0e9),
+             rfbench.s_parameters(session, 35, *BAND)]
+    freqs, index = np.unique(np.concatenate([part[0] for part in parts]), return_index=True)
+    merged = {name: np.concatenate([part[1][name] for part in parts])[index] for name in parts[0][1]}
     return freqs, merged
 
 
@@ -76,6 +81,15 @@ def measure(session, corner, code, folder=None):
     k, k_freq = rf.k_min(freqs, s["S_1_1"], s["S_1_2"], s["S_2_1"], s["S_2_2"])
     delta, delta_freq = rf.delta_max(freqs, s["S_1_1"], s["S_1_2"], s["S_2_1"], s["S_2_2"])
     nf_db, contributions = rfbench.noise_figure(session)
+    s21_db = rf.db20(s["S_2_1"])
+    centre_db = rf.at_frequency(freqs, s21_db, BAND_CENTRE)
+    band = {
+        "s22_band_low_db": rf.db20(rf.at_frequency(freqs, s["S_2_2"], BAND[0])),
+        "s22_band_high_db": rf.db20(rf.at_frequency(freqs, s["S_2_2"], BAND[1])),
+        "s21_flatness_db": rf.band_flatness(freqs, s21_db, *BAND),
+    }
+    for name, frequency in REJECTION_FREQUENCIES.items():
+        band[f"s21_{name}_rel_db"] = rf.at_frequency(freqs, s21_db, frequency) - centre_db
     if folder:
         write_sweep(folder / "sp_sweep.csv", freqs, s)
         write_s_parameters(folder / "s_parameters.csv", freqs, s)
@@ -88,6 +102,7 @@ def measure(session, corner, code, folder=None):
         "k_min_ghz": k_freq / 1e9,
         "delta_max": delta,
         "delta_max_ghz": delta_freq / 1e9,
+        **band,
     }, contributions
 
 
@@ -95,13 +110,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--extra-decoupling", default="0",
                         help="bench capacitance added across vdd, e.g. 378p for ten times the core's")
+    parser.add_argument("--source-inductance", default="",
+                        help="Ls other than the design's, e.g. 0.2n, for design runs")
     args = parser.parse_args()
 
     corner = rfbench.corner_from_environment()
     session = Session()
     try:
         rfbench.start(session)
-        session.load(rfbench.analog_deck(corner, args.extra_decoupling))
+        session.load(rfbench.analog_deck(corner, args.extra_decoupling, args.source_inductance))
 
         # tester's trim at 27 C and 1.8 V
         table = rfbench.s21_table(session)
@@ -141,6 +158,10 @@ def main():
     figures["shortfall_db"] = result.shortfall_db
     figures["s21_error_db"] = abs(table[result.code] - TYPICAL_S21_DB)
     figures["s21_untrimmed_error_db"] = abs(table[rfbench.RESET_CODE] - TYPICAL_S21_DB)
+
+    # the trim's reach at this process and passive corner
+    figures["code15_margin_db"] = table[15] - TYPICAL_S21_DB
+    figures["code0_margin_db"] = table[0] - TYPICAL_S21_DB
     if corner.typical:
         figures["target_error_db"] = abs(target_error)
     for name, value in untrimmed.items():

@@ -30,6 +30,7 @@ TONE_WINDOWS = [(1650e-9, 1675e-9), (3440e-9, 3465e-9)]
 MEASURE_WINDOWS = [(1658e-9, 1673e-9), (3448e-9, 3463e-9)]
 STOP = 3465e-9
 TONE_BREAKPOINTS = 25e-12
+PRINT_STEP = 10e-9
 
 
 def pwl(points):
@@ -124,10 +125,28 @@ xdut rfin rfout vdd 0 iref clk rst we addr wdata0 wdata1 wdata2 wdata3 ready lna
     return path
 
 
-def window_mean(time, values, window):
+def record(time, values, window):
+    """The samples of a waveform inside a window, refused when the record cannot serve."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise SpiceError(f"time and values differ in shape: {time.shape} and {values.shape}")
+    if not window[0] < window[1]:
+        raise SpiceError(f"window {window} is empty")
+    if not np.all(np.diff(time) > 0):
+        raise SpiceError("time points are not increasing")
+    if time.size == 0 or window[0] < time[0] or window[1] > time[-1]:
+        raise SpiceError(f"window {window} is outside the record")
     inside = (time >= window[0]) & (time <= window[1])
     if inside.sum() < 10:
         raise SpiceError(f"too few time points in {window}")
+    if not np.all(np.isfinite(values[inside])):
+        raise SpiceError(f"the waveform holds NaN or inf in {window}")
+    return time, values, inside
+
+
+def window_mean(time, values, window):
+    time, values, inside = record(time, values, window)
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
@@ -144,14 +163,24 @@ def settling_mv(time, values, instant, window):
 
 
 def tone_gain_db(time, vout, window):
-    """Tone gain from the 2.4 GHz phasor of v(rfout) over a whole number of cycles."""
+    """Tone gain from the 2.4 GHz amplitude of v(rfout) over a whole number of cycles."""
+    time, vout, _ = record(time, vout, window)
     cycles = math.floor((window[1] - window[0]) * rfbench.FREQUENCY)
+    if cycles < 1:
+        raise SpiceError(f"window {window} holds no whole cycle of the tone")
     start = window[0]
     stop = start + cycles / rfbench.FREQUENCY
-    grid = np.linspace(start, stop, cycles * 64, endpoint=False)
-    samples = np.interp(grid, time, vout)
-    phasor = 2 * np.mean(samples * np.exp(-2j * math.pi * rfbench.FREQUENCY * grid))
-    return 20 * math.log10(2 * abs(phasor) / TONE_EMF)
+
+    # Least-squares fit of the tone, its second and third harmonics and an
+    # offset to the simulator's own time points. Resampling them linearly would
+    # read a 2.4 GHz tone 0.1 dB low at the 25 ps steps of the tone windows.
+    inside = (time >= start) & (time <= stop)
+    phase = 2 * math.pi * rfbench.FREQUENCY * time[inside]
+    columns = [np.ones(phase.size)]
+    for harmonic in (1, 2, 3):
+        columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), vout[inside], rcond=None)
+    return 20 * math.log10(2 * math.hypot(fit[1], fit[2]) / TONE_EMF)
 
 
 def crossing(time, values, level, after):
@@ -176,9 +205,11 @@ def main():
         session.load(tran_deck(corner, result.code))
         session.command(f"option temp={corner.temp}")
         session.command("save rfout ready xdut.pd xdut.code0 xdut.code1 xdut.code2 xdut.code3 vsupply#branch vrefmeter#branch xdut.xanalog.gate")
-        # No tmax: ngspice would cap every step at it, and the logic between edges
-        # needs none. The tone windows carry their own breakpoints.
-        session.command(f"tran 1n {STOP}")
+        # ngspice caps every step at the print step when no tmax is given. The
+        # logic between edges needs no cap, the clock and write edges are PWL
+        # breakpoints, and the tone windows carry their own, so a 10 ns print
+        # step only lets the quiet stretches run with longer steps.
+        session.command(f"tran {PRINT_STEP} {STOP}")
         time = session.vector("time").real
         vout = session.vector("rfout").real
         ready = session.vector("ready").real

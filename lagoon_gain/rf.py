@@ -142,6 +142,27 @@ def at_frequency(freqs, values, f):
     return float(numpy.interp(f, freqs, values))
 
 
+def band_flatness(freqs, values, low, high):
+    """Largest less smallest of a real sweep over low to high, band edges interpolated.
+
+    The sweep must cover both edges and hold at least two points inside the band.
+    """
+    freqs, values = _arrays(freqs, values, names=("frequency", "values"))
+    freqs = _frequencies(freqs)
+    if numpy.iscomplexobj(values):
+        raise ValueError("band flatness needs real values, such as dB")
+    low = _real_scalar("band start", low)
+    high = _real_scalar("band stop", high)
+    if not low < high:
+        raise ValueError(f"band {low:g} to {high:g} Hz is empty")
+    edges = [at_frequency(freqs, values, low), at_frequency(freqs, values, high)]
+    inside = (freqs > low) & (freqs < high)
+    if inside.sum() < 2:
+        raise ValueError(f"the sweep has {int(inside.sum())} points inside {low:g} to {high:g} Hz")
+    band = [*edges, *values[inside]]
+    return float(max(band) - min(band))
+
+
 def contribution_table(contributions, total_psd, limit=12):
     """Noise contributors as text lines, largest share first, then the rest."""
     if not contributions:

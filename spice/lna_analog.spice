@@ -1,16 +1,21 @@
 * lagoon-gain analog top: core, bias chain, lumped inductors and estimated loads
 .subckt lna_analog rfin rfout vdd vss iref code0 code1 code2 code3 pd
 
-xcore rfin lg_in gate source drain rfout vdd vss lna_core
-xmirror nbias gate vdd vss lna_mirror
+xcore rfin lg_in gate source drain rfout cascode vdd vss lna_core
+xmirror nbias gate cascode vdd vss lna_mirror
 xdac iref nbias code0 code1 code2 code3 vdd vss lna_dac
 xpd pd iref nbias vdd vss lna_pd
 
 * off-chip of the drawn core
-xlg lg_in gate ind_q15 inductance=8.5n
+xlg lg_in lg_gate ind_q15 inductance=8.5n
 xls source vss ind_q15 inductance=0.3n
 * Ld with the output match is matched best a little above the band
 xld vdd drain ind_q15 inductance=7n
+
+* M1's gate resistance, which the kit's model and a capacitance-only
+* extraction leave out: 240 drawn fingers of 1 um, each 48.2 ohm/sq poly
+* contacted at one end (107 ohm) and one poly contact (145 ohm)
+rgate_est lg_gate gate 1.1
 
 * Estimated loads inside each drawn block, included by the benches only
 * while that block runs as schematic (spice/loads/)
@@ -21,6 +26,7 @@ xdac_loads iref nbias vss lna_dac_loads
 * Estimated wires between the blocks, which are not drawn together yet
 cw_gate gate vss 5f
 cw_nbias nbias vss 5f
+cw_cascode cascode vss 5f
 cw_iref iref vss 5f
 cw_code0 code0 vss 5f
 cw_code1 code1 vss 5f

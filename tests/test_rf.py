@@ -219,3 +219,46 @@ def test_contribution_table_rejects():
     with pytest.raises(ValueError, match="add up"):
         rf.contribution_table({"a": 0.6e-18, "b": 0.41e-18}, 1e-18)
     assert len(rf.contribution_table({"a": 0.6e-18, "b": 0.404e-18}, 1e-18)) == 3
+
+
+# Band flatness
+
+BAND = (2.4e9, 2.4835e9)
+
+
+def test_band_flatness_known_answer():
+    # A parabola peaking at 2.45 GHz, 0.5 dB down at 2.40 GHz and 0.2 dB at 2.4835 GHz
+    freqs = numpy.linspace(2.3e9, 2.6e9, 301)
+    gain = 16.0 - 0.5 * ((freqs - 2.45e9) / 0.05e9) ** 2
+    assert rf.band_flatness(freqs, gain, *BAND) == pytest.approx(0.5, abs=1e-3)
+
+    # A straight tilt of 0.3 dB across the band, read from a coarse sweep
+    freqs = numpy.linspace(2.3e9, 2.6e9, 13)
+    gain = 15.0 + 0.3 * (freqs - BAND[0]) / (BAND[1] - BAND[0])
+    assert rf.band_flatness(freqs, gain, *BAND) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_band_flatness_either_order():
+    # the extreme at the start or at the end of the band reads the same
+    freqs = numpy.linspace(2.38e9, 2.50e9, 25)
+    rising = 10.0 + (freqs - 2.38e9) / 1e9
+    falling = rising[::-1].copy()
+    assert rf.band_flatness(freqs, rising, *BAND) == pytest.approx(0.0835, abs=1e-9)
+    assert rf.band_flatness(freqs, falling, *BAND) == pytest.approx(0.0835, abs=1e-9)
+
+
+def test_band_flatness_rejects():
+    freqs = numpy.linspace(2.3e9, 2.6e9, 31)
+    gain = numpy.full(freqs.size, 15.0)
+    with pytest.raises(ValueError, match="outside the sweep"):
+        rf.band_flatness(freqs[:5], gain[:5], *BAND)
+    with pytest.raises(ValueError, match="points inside"):
+        rf.band_flatness(numpy.array([2.3e9, 2.45e9, 2.6e9]), gain[:3], *BAND)
+    with pytest.raises(ValueError, match="empty"):
+        rf.band_flatness(freqs, gain, BAND[1], BAND[0])
+    with pytest.raises(ValueError, match="NaN"):
+        rf.band_flatness(freqs, numpy.where(freqs == freqs[10], math.nan, gain), *BAND)
+    with pytest.raises(ValueError, match="real values"):
+        rf.band_flatness(freqs, gain.astype(complex), *BAND)
+    with pytest.raises(ValueError, match="unequal"):
+        rf.band_flatness(freqs, gain[:-1], *BAND)

@@ -23,14 +23,19 @@ the trim current (gm ~ I^0.6) instead of saturating, and
 Vgs near 0.75 V leaves the DAC stack headroom at 1.71 V.
 1 um fingers, contacted at one end, bring the gate
 resistance to about 1 ohm; drawn as ten rows of 24,
-each a copy of M3's row.} 520 -300 0 0 0.2 0.2 {}
+each a copy of M3's row. Written finger by finger
+(mult 240, each finger's share of the shared diffusion),
+as the layout extracts: the kit scales a corner's threshold
+shift by the instance's width, so one W=240 instance would
+part from M3 at ss and ff.} 520 -300 0 0 0.2 0.2 {}
 T {M2: 40 um in 20 fingers, L 0.15.
 Narrow enough that its drain adds little to the tank,
 wide enough that Vgs2 keeps 0.5 to 0.8 V across M1,
 ample for M1 near weak inversion.} 880 -300 0 0 0.2 0.2 {}
-T {Cascode gate: 1 kohm from vdd and 2 x 20 x 20 um
-(1.6 pF), so the gate stays an AC ground
-when vdd moves on the supply feed.} 1240 -300 0 0 0.2 0.2 {}
+T {Cascode gate: 1 kohm from the mirror's cascode bias
+(0.85 vdd) and 2 x 20 x 20 um (1.6 pF), so the gate
+stays an AC ground and the bias line's pick-up is
+filtered. M1 keeps 0.3 to 0.75 V across it.} 1240 -300 0 0 0.2 0.2 {}
 T {R_damp 2.85 x 3.5 um, about 0.43 kohm across Ld.
 With Ld 7 nH (Q 15) it is three quarters of the drain's
 real part, which the output match brings to 50 ohm
@@ -51,7 +56,7 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=rfin}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=source}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=240 nf=240 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=240 ad=0.165 pd=1.33 as=0.165 ps=1.33 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=cascode_source}
 C {lab_pin.sym} 580 0 0 1 {name=l6 lab=gate}
 C {lab_pin.sym} 620 30 0 0 {name=l7 lab=source}
@@ -62,7 +67,7 @@ C {lab_pin.sym} 940 0 0 1 {name=l10 lab=cascode_gate}
 C {lab_pin.sym} 980 30 0 0 {name=l11 lab=cascode_source}
 C {lab_pin.sym} 980 0 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=R1 W=1.41 L=4.3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 -30 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 1300 -30 0 0 {name=l13 lab=cascode}
 C {lab_pin.sym} 1300 30 0 0 {name=l14 lab=cascode_gate}
 C {lab_pin.sym} 1280 0 0 1 {name=l15 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 0 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=2 spiceprefix=X}
@@ -87,5 +92,6 @@ C {iopin.sym} -300 -160 0 0 {name=p3 lab=gate}
 C {iopin.sym} -300 -140 0 0 {name=p4 lab=source}
 C {iopin.sym} -300 -120 0 0 {name=p5 lab=drain}
 C {iopin.sym} -300 -100 0 0 {name=p6 lab=rfout}
+C {iopin.sym} -300 -90 0 0 {name=p9 lab=cascode}
 C {iopin.sym} -300 -80 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -60 0 0 {name=p8 lab=vss}
