@@ -30,7 +30,6 @@ TONE_WINDOWS = [(1650e-9, 1675e-9), (3440e-9, 3465e-9)]
 MEASURE_WINDOWS = [(1658e-9, 1673e-9), (3448e-9, 3463e-9)]
 STOP = 3465e-9
 TONE_BREAKPOINTS = 25e-12
-PRINT_STEP = 10e-9
 
 
 def pwl(points):
@@ -205,11 +204,10 @@ def main():
         session.load(tran_deck(corner, result.code))
         session.command(f"option temp={corner.temp}")
         session.command("save rfout ready xdut.pd xdut.code0 xdut.code1 xdut.code2 xdut.code3 vsupply#branch vrefmeter#branch xdut.xanalog.gate")
-        # ngspice caps every step at the print step when no tmax is given. The
-        # logic between edges needs no cap, the clock and write edges are PWL
-        # breakpoints, and the tone windows carry their own, so a 10 ns print
-        # step only lets the quiet stretches run with longer steps.
-        session.command(f"tran {PRINT_STEP} {STOP}")
+        # No tmax: ngspice caps every step at the 1 ns print step, which the
+        # power and settling windows need. The tone windows carry their own
+        # breakpoints.
+        session.command(f"tran 1n {STOP}")
         time = session.vector("time").real
         vout = session.vector("rfout").real
         ready = session.vector("ready").real
