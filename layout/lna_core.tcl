@@ -1,128 +1,89 @@
 # lna_core layout: inductively degenerated nfet_01v8 cascode with its MIMs and feed resistors
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Device sizes
 set cin_size 28
-set cin_columns 1
 set cex_size 6
-set m1_w 2
-set m1_l 0.15
-set m1_nf 30
-set m1_rows 4
-set m2_w 2
-set m2_l 0.15
-set m2_nf 5
-set m2_rows 4
-set r1_w 1.41
-set r1_l 4.3
 set c3_size 20
-set rdamp_w 2.85
-set rdamp_l 5
-set cs_size 15
-set cp_size 6
+set cs_size 19
+set cp_size 14
 set cdec_size 30
 set cdec_count 23
 set cdec_columns 6
+set r1_width 1.41
+set r1_length 4.3
+set rdamp_width 2.85
+set rdamp_length 3.5
+set m1_rows 10
 
-# Floorplan
-set top_edge 192.0
-set ring_left 70.0
-set yc 175.0
+# M1 row: fingers 1 to 24 are M1, fingers 0 and 25 are dummies. Diffusion
+# column j sits at -6.24 + 0.48 j from the row centre; odd fingers take their
+# poly contact above the row, even ones below.
+set row_parameters {w 1 l 0.15 nf 26 guard 0}
+set row_pitch 3.52
 
-drc off
-units internal
-snap internal
-load lna_core
-cellname delete (UNNAMED)
+begin_cell lna_core
 
-proc u {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-
-# Metals lo..hi on one rectangle with the vias between them. Via4 needs a
-# wider inset than the others for its metal5 surround.
-proc stack {x1 y1 x2 y2 lo hi} {
-    for {set k $lo} {$k <= $hi} {incr k} {
-        rect metal$k $x1 $y1 $x2 $y2
+# MIM unit outlines about the unit's centre: bottom plate, top plate contact
+# and the kit's bottom-plate via3 column, which is on the right unless the
+# unit is mirrored
+proc mirror_span {centre left right mirrored} {
+    if {$mirrored} {
+        return [list [expr {$centre - $right}] [expr {$centre - $left}]]
     }
-    for {set k $lo} {$k < $hi} {incr k} {
-        set inset [expr {$k == 4 ? 0.15 : 0.05}]
-        rect via$k [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
+    return [list [expr {$centre + $left}] [expr {$centre + $right}]]
 }
 
-# Each parameter set is generated once and then instanced by its origin
-proc place {name device x y args} {
-    global generated
-    set key [list $device {*}$args]
-    if {![info exists generated($key)]} {
-        box values 0 0 0 0
-        magic::gencell sky130::$device $name {*}$args
-        set generated($key) [instance list celldef $name]
-        select cell $name
-        delete
-    }
-    box values [u $x] [u $y] [u $x] [u $y]
-    getcell $generated($key) child 0 0 parent [u $x] [u $y]
-    identify $name
-    select clear
-}
-
-proc ptap_ring {x1 y1 x2 y2 width} {
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
-        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
-        [list [expr {$x2 - $width}] $y1 $x2 $y2]]
-    foreach side $sides {
-        lassign $side a b c d
-        rect psubdiff $a $b $c $d
-        rect locali $a $b $c $d
-        rect metal1 $a $b $c $d
-    }
-    foreach side $sides {
-        lassign $side a b c d
-        rect psubdiffcont [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
-        rect mcon [expr {$a + 0.25}] [expr {$b + 0.25}] [expr {$c - 0.25}] [expr {$d - 0.25}]
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name center $layer
-    port make $index
-}
-
-# MIM unit outlines about the cell origin: bottom plate, top plate contact
-# and the kit's bottom-plate via3 column on the right
 proc mim_plate {size x y} {
     set hx [expr {$size / 2.0 + 0.93}]
     set hy [expr {$size / 2.0 + 0.2}]
     return [list [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]]
 }
 
-proc mim_top {size x y} {
+proc mim_top {size x y {mirrored 0}} {
     set h [expr {$size / 2.0}]
-    return [list [expr {$x - $h - 0.53}] [expr {$y - $h + 0.2}] [expr {$x + $h - 0.93}] [expr {$y + $h - 0.2}]]
+    lassign [mirror_span $x [expr {-$h - 0.53}] [expr {$h - 0.93}] $mirrored] left right
+    return [list $left [expr {$y - $h + 0.2}] $right [expr {$y + $h - 0.2}]]
 }
 
-proc mim_strip {size x y} {
+proc mim_strip {size x y {mirrored 0}} {
     set h [expr {$size / 2.0}]
-    return [list [expr {$x + $h + 0.43}] [expr {$y - $h - 0.14}] [expr {$x + $h + 0.91}] [expr {$y + $h + 0.14}]]
+    lassign [mirror_span $x [expr {$h + 0.43}] [expr {$h + 0.91}] $mirrored] left right
+    return [list $left [expr {$y - $h - 0.14}] $right [expr {$y + $h + 0.14}]]
 }
 
 # Top plates of a column are joined on metal4 across the gap between units,
 # where via4 can land: Magic refuses via4 stacked on the MIM contact.
 proc mim_bridge {size x y pitch} {
-    lassign [mim_top $size $x $y] a b c d
-    set next [expr {$b + $pitch}]
-    rect metal4 [expr {$a + 1.0}] [expr {$d - 0.3}] [expr {$c - 1.0}] [expr {$next + 0.3}]
-    rect via4 [expr {$a + 1.2}] [expr {$d + 0.25}] [expr {$c - 1.2}] [expr {$next - 0.25}]
+    lassign [mim_top $size $x $y] left bottom right top
+    set next [expr {$bottom + $pitch}]
+    rect metal4 [expr {$left + 1.0}] [expr {$top - 0.3}] [expr {$right - 1.0}] [expr {$next + 0.3}]
+    rect via4 [expr {$left + 1.2}] [expr {$top + 0.25}] [expr {$right - 1.2}] [expr {$next - 0.25}]
+}
+
+# A mirrored unit and a plain one side by side put their top plates face to
+# face, 2 um apart; returns the gap between the top plates
+proc mim_pair {name size left y} {
+    set hx [expr {$size / 2.0 + 0.93}]
+    set first [expr {$left + $hx}]
+    set second [expr {$first + 2 * $hx + 1.2}]
+    kit_device ${name}_0 sky130_fd_pr__cap_mim_m3_1 $first $y w $size l $size orient h
+    kit_device ${name}_1 sky130_fd_pr__cap_mim_m3_1 $second $y w $size l $size
+    rect metal3 $left [expr {$y - $size / 2.0 - 0.2}] [expr {$second + $hx}] [expr {$y + $size / 2.0 + 0.2}]
+    set gap_left [lindex [mim_top $size $first $y 1] 2]
+    set gap_right [lindex [mim_top $size $second $y] 0]
+    return [list $gap_left $gap_right]
+}
+
+# A horizontal substrate tie on local interconnect only. Between the M1 rows
+# it sits 0.14 um from the gate straps, where tap_strip's metal1 would add
+# about 2 fF per row to the gate.
+proc local_tap_strip {x1 y1 x2 y2} {
+    set middle [expr {($y1 + $y2) / 2.0}]
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect psubdiffcont [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
 }
 
 proc res_device {width} {
@@ -141,14 +102,14 @@ proc res_terminal {width length x y side} {
     return [list [expr {$x - $hx}] [expr {$y - $far}] [expr {$x + $hx}] [expr {$y - $near}]]
 }
 
-# Bottom end of a resistor up to metal5 and down to the supply strap. The
-# pad is widened for via4 and the metal5 width rule.
-proc res_to_supply {width length x y strap_top} {
-    lassign [res_terminal $width $length $x $y bottom] a b c d
-    stack $a $b $c $d 1 3
+# One resistor end up to metal5 and across to the vdd riser. The pad is
+# widened for via4 and the metal5 width rule.
+proc res_to_riser {width length x y side riser} {
+    lassign [res_terminal $width $length $x $y $side] left bottom right top
+    via_stack $left $bottom $right $top 1 3
     set half [expr {max(1.0, $width / 2.0 - 0.05)}]
-    stack [expr {$x - $half}] $b [expr {$x + $half}] $d 3 5
-    rect metal5 [expr {$x - $half}] [expr {$strap_top - 1.0}] [expr {$x + $half}] $d
+    via_stack [expr {$x - $half}] $bottom [expr {$x + $half}] $top 3 5
+    rect metal5 [expr {$x - $half}] $bottom $riser $top
 }
 
 # Supply decoupling array
@@ -159,252 +120,265 @@ set dec_py [expr {2 * $dec_hy + 1.2}]
 set dec_rows [expr {($cdec_count + $cdec_columns - 1) / $cdec_columns}]
 set dec_right [expr {$cdec_columns * $dec_px - 1.2}]
 set dec_top [expr {$dec_rows * $dec_py - 1.2}]
+set last_row_right [expr {(($cdec_count - 1) % $cdec_columns + 1) * $dec_px - 1.2}]
 
 for {set k 0} {$k < $cdec_count} {incr k} {
-    set col [expr {$k % $cdec_columns}]
-    set row [expr {$k / $cdec_columns}]
-    set x [expr {$dec_hx + $col * $dec_px}]
-    set y [expr {$dec_hy + $row * $dec_py}]
-    place xc6_$k sky130_fd_pr__cap_mim_m3_1 $x $y w $cdec_size l $cdec_size
+    set x [expr {$dec_hx + ($k % $cdec_columns) * $dec_px}]
+    set y [expr {$dec_hy + ($k / $cdec_columns) * $dec_py}]
+    kit_device xc6_$k sky130_fd_pr__cap_mim_m3_1 $x $y w $cdec_size l $cdec_size
     if {$k + $cdec_columns < $cdec_count} {
         mim_bridge $cdec_size $x $y $dec_py
     }
 }
 
-# Bottom plates joined into one vss plane
-rect metal3 0 0 $dec_right [expr {($dec_rows - 1) * $dec_py - 1.2}]
-set last_row_right [expr {(($cdec_count - 1) % $cdec_columns + 1) * $dec_px - 1.2}]
-rect metal3 0 0 $last_row_right $dec_top
-
-# Supply strap over the array
-rect metal5 0 0 $dec_right [expr {($dec_rows - 1) * $dec_py - 1.2}]
-rect metal5 0 0 $last_row_right $dec_top
-
-# M1 and M2 in one p-tap ring
-set m1_half [expr {$m1_nf * 0.24 + 0.145}]
-set m2_half [expr {$m2_nf * 0.24 + 0.145}]
-set pitch 0.48
-set row_pitch [expr {$m1_w + 1.09}]
-set x1c [expr {$ring_left + 2.0 + 0.9 + $m1_half}]
-set x2c [expr {$x1c + $m1_half + 1.0 + $m2_half}]
-set hw [expr {$m1_w / 2.0}]
-set rows_half [expr {($m1_rows - 1) * $row_pitch / 2.0}]
-set strap_top [expr {$yc + $rows_half + $hw + 0.4}]
-set strap_bottom [expr {$yc - $rows_half - $hw - 0.4}]
-set ring_top [expr {$strap_top + 2.0}]
-
-# A larger Cex above the ring raises the top edge
-set top_edge [expr {max($top_edge, $ring_top + $cex_size + 2.9)}]
-
-place xm1 sky130_fd_pr__nfet_01v8 $x1c $yc w $m1_w l $m1_l nf $m1_nf m $m1_rows guard 0
-place xm2 sky130_fd_pr__nfet_01v8 $x2c $yc w $m2_w l $m2_l nf $m2_nf m $m2_rows guard 0
-
-set gate_bar_left [expr {$x1c - $m1_half - 0.9}]
-set gate_bar_right [expr {$x1c - $m1_half - 0.3}]
-set cgate_bar_left [expr {$x2c + $m2_half + 0.3}]
-set cgate_bar_right [expr {$x2c + $m2_half + 0.9}]
-set collector_left [expr {$x2c + $m2_half + 1.2}]
-set collector_right [expr {$x2c + $m2_half + 2.0}]
-set m2_last_even [expr {$x2c + (($m2_nf / 2) * 2 - $m2_nf / 2.0) * $pitch + 0.145}]
-
-# Source rows on metal3, joined by a spine between M1 and M2 so that no
-# source plate covers the gate straps
-set source_left [expr {$x1c - $m1_half + 0.15}]
-set spine_left [expr {$x1c + $m1_half + 0.1}]
-set spine_right [expr {$x2c - $m2_half - 0.1}]
-
-for {set r 0} {$r < $m1_rows} {incr r} {
-    set rc [expr {$yc + $r * $row_pitch - $rows_half}]
-
-    # Source and drain columns: even ones up to the cascode_source bar,
-    # odd ones down to the source bar (M1) or the drain bar (M2)
-    foreach {xc nf} [list $x1c $m1_nf $x2c $m2_nf] {
-        for {set j 0} {$j <= $nf} {incr j} {
-            set x [expr {$xc + ($j - $nf / 2.0) * $pitch}]
-            if {$j % 2 == 0} {
-                rect via1 [expr {$x - 0.13}] [expr {$rc + 0.15}] [expr {$x + 0.13}] [expr {$rc + $hw - 0.35}]
-            } else {
-                rect via1 [expr {$x - 0.13}] [expr {$rc - $hw + 0.35}] [expr {$x + 0.13}] [expr {$rc - 0.15}]
-            }
-        }
-    }
-    rect metal2 [expr {$x1c - $m1_half}] [expr {$rc + 0.1}] $m2_last_even [expr {$rc + $hw - 0.3}]
-    rect metal2 [expr {$x1c - $m1_half + 0.48}] [expr {$rc - $hw + 0.3}] [expr {$x1c + $m1_half - 0.48}] [expr {$rc - 0.1}]
-    rect metal3 $source_left [expr {$rc - $hw + 0.3}] $spine_right [expr {$rc - 0.1}]
-    rect via2 [expr {$x1c - $m1_half + 0.55}] [expr {$rc - $hw + 0.35}] [expr {$x1c + $m1_half - 0.55}] [expr {$rc - 0.15}]
-    rect metal2 [expr {$x2c - $m2_half + 0.48}] [expr {$rc - $hw + 0.3}] $collector_right [expr {$rc - 0.1}]
-
-    # Gate straps over the poly contacts between rows
-    if {$r < $m1_rows - 1} {
-        set y1 [expr {$rc + $hw + 0.16}]
-        set y2 [expr {$rc + $row_pitch - $hw - 0.16}]
-    } else {
-        set y1 [expr {$rc + $hw + 0.16}]
-        set y2 $strap_top
-    }
-    rect metal1 $gate_bar_left $y1 [expr {$x1c + $m1_half}] $y2
-    rect metal1 [expr {$x2c - $m2_half}] $y1 $cgate_bar_right $y2
-    if {$r == 0} {
-        rect metal1 $gate_bar_left $strap_bottom [expr {$x1c + $m1_half}] [expr {$rc - $hw - 0.16}]
-        rect metal1 [expr {$x2c - $m2_half}] $strap_bottom $cgate_bar_right [expr {$rc - $hw - 0.16}]
-    }
+# Bottom plates joined into one vss plane, top plates under one vdd strap
+foreach layer {metal3 metal5} {
+    rect $layer 0 0 $dec_right [expr {($dec_rows - 1) * $dec_py - 1.2}]
+    rect $layer 0 0 $last_row_right $dec_top
 }
 
-# cascode_source rows joined between M1 and M2
-set first_row [expr {$yc - $rows_half}]
-set last_row [expr {$yc + $rows_half}]
-rect metal2 [expr {$x1c + $m1_half - 0.145}] [expr {$first_row + 0.1}] [expr {$x2c - $m2_half - 0.2}] [expr {$last_row + $hw}]
-
-set ring_bottom [expr {$strap_bottom - 1.2 - 1.0}]
-set ring_right [expr {$collector_right + 2.0}]
-ptap_ring $ring_left $ring_bottom $ring_right $ring_top 1.0
-
-# Gate bar of M1 stacked up to metal4
-stack $gate_bar_left $strap_bottom $gate_bar_right $strap_top 1 4
-
-# Source strap: spine up to the wide strap above M1 and on to the source pin
-rect metal3 $spine_left [expr {$yc - $rows_half - $hw + 0.3}] $spine_right $top_edge
-rect metal3 $source_left [expr {$strap_top + 0.3}] $spine_right $top_edge
-
-# Drain collector of M2
-rect metal2 $collector_left [expr {$first_row - $hw}] $collector_right $strap_top
-stack $collector_left [expr {$first_row - $hw}] $collector_right $strap_top 2 4
-
-# Cascode gate bar of M2, out under the ring on metal2
-set cgate_drop [expr {$strap_bottom - 0.8}]
-rect metal1 $cgate_bar_left $cgate_drop $cgate_bar_right $strap_top
-stack $cgate_bar_left $cgate_drop $cgate_bar_right [expr {$cgate_drop + 0.6}] 1 2
-
-# Substrate ties down to the vss plane
-set c3_hy [expr {$c3_size / 2.0 + 0.2}]
-set c3_y [expr {$dec_top + 1.2 + $c3_hy}]
-set c3_top [expr {$c3_y + $c3_hy}]
-stack [expr {$ring_left + 8.0}] $ring_bottom [expr {$ring_left + 14.0}] [expr {$ring_bottom + 1.0}] 1 3
-rect metal3 [expr {$ring_left + 8.0}] [expr {$c3_top - 0.5}] [expr {$ring_left + 14.0}] $ring_bottom
-
-# Cex beside M1's gate, on the source strap
-set cex_x [expr {$gate_bar_left + 0.5 + $cex_size / 2.0 + 0.53}]
-set cex_y [expr {$top_edge - 1.0 - $cex_size / 2.0 - 0.2}]
-place xc2 sky130_fd_pr__cap_mim_m3_1 $cex_x $cex_y w $cex_size l $cex_size
-lassign [mim_plate $cex_size $cex_x $cex_y] a b c d
-rect metal3 $a $b $spine_right $d
-lassign [mim_top $cex_size $cex_x $cex_y] cex_top_left cex_top_bottom cex_top_right cex_top_top
-
-# Gate line: M1's gate bar to Cex and the gate pin, on metal4
-rect metal4 $gate_bar_left $strap_top [expr {$gate_bar_left + 1.0}] [expr {$cex_top_bottom + 0.5}]
-rect metal4 $cex_top_left $cex_top_top [expr {$cex_top_left + 1.5}] $top_edge
-
-# Input DC block Cin, two rows per column
+# Floorplan: everything but the array sits in one band above it, RF pins on
+# the top edge
 set cin_hx [expr {$cin_size / 2.0 + 0.93}]
-set cin_hy [expr {$cin_size / 2.0 + 0.2}]
-set cin_left 4.0
-set cin_bottom [expr {$top_edge - 2.0 - 4 * $cin_hy - 1.2}]
-set k 0
-for {set col 0} {$col < $cin_columns} {incr col} {
-    foreach row {0 1} {
-        set x [expr {$cin_left + $cin_hx + $col * (2 * $cin_hx + 1.2)}]
-        set y [expr {$cin_bottom + $cin_hy + $row * (2 * $cin_hy + 1.2)}]
-        place xc1_$k sky130_fd_pr__cap_mim_m3_1 $x $y w $cin_size l $cin_size
-        if {$row == 0} {
-            mim_bridge $cin_size $x $y [expr {2 * $cin_hy + 1.2}]
+set cex_hx [expr {$cex_size / 2.0 + 0.93}]
+set cin_right [expr {4.0 + 4 * $cin_hx + 1.2}]
+set cex_x [expr {$cin_right + 1.5 + $cex_hx}]
+set ring_left [expr {$cex_x + $cex_hx + 0.5}]
+set ring_bottom [expr {$dec_top + 2.7}]
+set first_row [expr {$ring_bottom + 2.59}]
+set last_row [expr {$first_row + ($m1_rows - 1) * $row_pitch}]
+set ring_top [expr {$last_row + 2.59}]
+set top_edge [expr {$ring_top + 3.8}]
+set pin_bottom [expr {$top_edge - 1.0}]
+
+# Gate bar left of the rows, cascode_source bus and source spine right of
+# them, M2 turned on its side right of the bus
+set bar_left [expr {$ring_left + 1.3}]
+set bar_right [expr {$bar_left + 1.5}]
+set m1_x [expr {$bar_right + 6.51}]
+set bus_left [expr {$m1_x + 6.8}]
+set spine_right [expr {$bus_left + 2.0}]
+set m2_x [expr {$m1_x + 9.87}]
+set m2_y [expr {$ring_top - 6.9}]
+set bus_right [expr {$m2_x - 0.07}]
+set ring_right [expr {$m2_x + 2.84}]
+set cgate_bottom [expr {$dec_top + 1.2}]
+set cgate_top [expr {$cgate_bottom + 1.2}]
+
+# M1 rows
+for {set r 0} {$r < $m1_rows} {incr r} {
+    set y [expr {$first_row + $r * $row_pitch}]
+    kit_device xm1_$r sky130_fd_pr__nfet_01v8 $m1_x $y {*}$row_parameters
+
+    # Source columns (odd, and the dummies' outer ones) up to the source
+    # strap, drain columns down to the drain strap
+    for {set column 0} {$column <= 26} {incr column} {
+        set x [expr {$m1_x - 6.24 + 0.48 * $column}]
+        if {$column % 2 == 1 || $column == 0 || $column == 26} {
+            rect via1 [expr {$x - 0.13}] [expr {$y + 0.07}] [expr {$x + 0.13}] [expr {$y + 0.41}]
+        } else {
+            rect via1 [expr {$x - 0.13}] [expr {$y - 0.41}] [expr {$x + 0.13}] [expr {$y - 0.07}]
         }
-        incr k
+    }
+    rect metal2 [expr {$m1_x - 6.37}] [expr {$y + 0.07}] [expr {$m1_x + 6.37}] [expr {$y + 0.41}]
+    rect metal2 [expr {$m1_x - 5.41}] [expr {$y - 0.41}] $bus_left [expr {$y - 0.07}]
+
+    # Source strap up to metal3 at its right end only, to keep metal3 off
+    # the gate straps
+    rect metal3 [expr {$m1_x + 5.0}] [expr {$y + 0.02}] $spine_right [expr {$y + 0.46}]
+    rect via2 [expr {$m1_x + 5.1}] [expr {$y + 0.09}] [expr {$m1_x + 6.3}] [expr {$y + 0.39}]
+
+    # Gate straps on metal1, fed from the bar and held 0.6 um off the
+    # diffusion, with a stub down to each poly contact: a strap on the
+    # contacts themselves adds about 0.5 fF per row between gate and drain.
+    # The top strap stops short of the right dummy's contact; the bottom
+    # one hops the left dummy's contact on metal2.
+    for {set finger 1} {$finger <= 24} {incr finger} {
+        set x [expr {$m1_x - 6.0 + 0.48 * $finger}]
+        set side [expr {$finger % 2 == 1 ? 1 : -1}]
+        rect metal1 [expr {$x - 0.145}] [expr {$y + $side * 0.66}] [expr {$x + 0.145}] [expr {$y + $side * 1.1}]
+    }
+    set top_end [expr {$m1_x + 5.185}]
+    set bottom_start [expr {$m1_x - 5.185}]
+    set bottom_end [expr {$m1_x + 5.665}]
+    rect metal1 $bar_left [expr {$y + 1.1}] $top_end [expr {$y + 1.45}]
+    rect metal1 $bottom_start [expr {$y - 1.45}] $bottom_end [expr {$y - 1.1}]
+    rect metal2 $bar_left [expr {$y - 1.45}] [expr {$m1_x - 4.1}] [expr {$y - 1.1}]
+    rect via1 [expr {$bottom_start + 0.085}] [expr {$y - 1.435}] [expr {$m1_x - 4.15}] [expr {$y - 1.115}]
+
+    # Each dummy's gate contact joined to the row's end column and its own
+    # outer column. The sign-off drops a dummy only when drain, gate and
+    # source are one net, so the gate goes to M1's source, not to vss.
+    rect metal1 [expr {$m1_x + 5.855}] [expr {$y + 0.3}] [expr {$m1_x + 6.355}] [expr {$y + 0.89}]
+    rect metal1 [expr {$m1_x - 6.355}] [expr {$y - 0.89}] [expr {$m1_x - 5.855}] [expr {$y - 0.3}]
+
+    # Tap strip to the next row, reaching the ring under the gate bar
+    if {$r < $m1_rows - 1} {
+        local_tap_strip [expr {$ring_left + 0.5}] [expr {$y + 1.59}] [expr {$m1_x + 6.2}] [expr {$y + 1.93}]
     }
 }
-set cin_right [expr {$cin_left + $cin_columns * (2 * $cin_hx + 1.2) - 1.2}]
-set cin_top [expr {$cin_bottom + 4 * $cin_hy + 1.2}]
-rect metal3 $cin_left $cin_bottom $cin_right $cin_top
 
-# rfin: bottom plates out to the left edge on metal4
-set cin_mid [expr {($cin_bottom + $cin_top) / 2.0}]
-rect metal3 1.0 [expr {$cin_mid - 10.0}] $cin_left [expr {$cin_mid + 10.0}]
-stack 1.0 [expr {$cin_mid - 10.0}] 3.6 [expr {$cin_mid + 10.0}] 3 4
-rect metal4 0 [expr {$cin_mid - 10.0}] 3.6 [expr {$cin_mid + 10.0}]
+tap_ring $ring_left $ring_bottom $ring_right $ring_top 1.0
 
-# lg_in: top plates joined on metal5 over the bridges, up to the top edge
-set cin_bridge_y [expr {$cin_bottom + 2 * $cin_hy + 0.6}]
-set lg_left [expr {[lindex [mim_top $cin_size [expr {$cin_left + $cin_hx}] 0] 0] + 1.0}]
-set lg_right [expr {[lindex [mim_top $cin_size [expr {$cin_right - $cin_hx}] 0] 2] - 1.0}]
-rect metal5 $lg_left [expr {$cin_bridge_y - 1.5}] $lg_right [expr {$cin_bridge_y + 1.5}]
-rect metal5 [expr {$lg_right - 12.0}] [expr {$cin_bridge_y - 1.5}] $lg_right $top_edge
+# Gate bar, metal1 to metal4
+via_stack $bar_left [expr {$first_row - 1.45}] $bar_right [expr {$last_row + 1.45}] 1 4
 
-# Cascode gate decoupling C3, on the vss plane below the ring
-set c3_hx [expr {$c3_size / 2.0 + 0.93}]
-set c3_x0 [expr {$cgate_bar_left - 4.0}]
-set c3_x1 [expr {$c3_x0 + 2 * $c3_hx + 1.2}]
-place xc3_0 sky130_fd_pr__cap_mim_m3_1 $c3_x0 $c3_y w $c3_size l $c3_size
-place xc3_1 sky130_fd_pr__cap_mim_m3_1 $c3_x1 $c3_y w $c3_size l $c3_size
-rect metal3 [expr {$c3_x0 - $c3_hx}] [expr {$dec_top - 0.5}] [expr {$c3_x1 + $c3_hx}] $c3_top
+# cascode_source bus on metal2, source spine on metal3 above it
+rect metal2 $bus_left [expr {$first_row - 0.5}] $bus_right [expr {$m2_y + 4.93}]
+rect metal3 $bus_left [expr {$first_row + 0.02}] $spine_right [expr {$ring_top + 2.2}]
 
-# Cascode gate: M2's bar, both C3 top plates and R1 on one metal4 bar above C3
-set cgate_bar_y [expr {$c3_top + 1.5}]
-set cgate_bar_top [expr {$cgate_bar_y + 1.2}]
-rect metal2 [expr {$cgate_bar_left - 0.2}] $cgate_bar_y [expr {$cgate_bar_right + 0.2}] [expr {$cgate_drop + 0.6}]
-stack [expr {$cgate_bar_left - 0.2}] $cgate_bar_y [expr {$cgate_bar_right + 0.2}] $cgate_bar_top 2 4
-foreach x [list $c3_x0 $c3_x1] {
-    lassign [mim_top $c3_size $x $c3_y] a b c d
-    rect metal4 [expr {$a + 2.0}] [expr {$d - 0.5}] [expr {$a + 7.0}] $cgate_bar_top
+# M2, its columns across: sources to the bus, drains to the drain strap. The
+# via1 pads are 0.32 um across the column for the end cuts' enclosure.
+kit_device xm2 sky130_fd_pr__nfet_01v8 $m2_x $m2_y w 2 l 0.15 nf 20 guard 0 orient 90
+for {set column 0} {$column <= 20} {incr column} {
+    set y [expr {$m2_y - 4.8 + 0.48 * $column}]
+    if {$column % 2 == 0} {
+        rect via1 [expr {$m2_x - 1.0}] [expr {$y - 0.16}] [expr {$m2_x - 0.1}] [expr {$y + 0.16}]
+    } else {
+        rect via1 [expr {$m2_x + 0.1}] [expr {$y - 0.16}] [expr {$m2_x + 1.0}] [expr {$y + 0.16}]
+    }
 }
-set cgate_bar_left_end [expr {[lindex [mim_top $c3_size $c3_x0 $c3_y] 0] + 2.0}]
+rect metal2 [expr {$m2_x + 0.07}] [expr {$m2_y - 4.5}] [expr {$m2_x + 1.0}] [expr {$m2_y + 4.5}]
+via_stack [expr {$m2_x + 0.07}] [expr {$m2_y - 4.5}] [expr {$m2_x + 1.0}] [expr {$m2_y + 4.5}] 2 4
 
-# R1 from the cascode gate to vdd, beside C3 and clear of Cp's vss strap
-set cs_hx [expr {$cs_size / 2.0 + 0.93}]
-set cs_hy [expr {$cs_size / 2.0 + 0.2}]
-set cs_x [expr {$ring_right + 2.0 + $cs_hx}]
-set cp_hx [expr {$cp_size / 2.0 + 0.93}]
-set cp_x [expr {$cs_x + $cs_hx + 2.0 + $cp_hx}]
-set r1_x [expr {max($c3_x1 + $c3_hx + 5.0, $cp_x + $cp_hx + 2.5)}]
-set r1_y [expr {$dec_top + 1.5 + ($r1_l - 0.16) / 2.0 + 2.045 + 0.8}]
-place xr1 [res_device $r1_w] $r1_x $r1_y w $r1_w l $r1_l
-lassign [res_terminal $r1_w $r1_l $r1_x $r1_y top] a b c d
-stack $a $b $c $d 1 4
-rect metal4 $a $b $c $cgate_bar_top
-rect metal4 $cgate_bar_left_end $cgate_bar_y $c $cgate_bar_top
-res_to_supply $r1_w $r1_l $r1_x $r1_y $dec_top
+# M2 gate ring; its right side runs down to the cascode gate exit
+rect metal1 [expr {$m2_x - 1.7}] [expr {$m2_y - 5.6}] [expr {$m2_x - 1.16}] [expr {$m2_y + 5.6}]
+rect metal1 [expr {$m2_x + 1.16}] [expr {$ring_bottom + 1.3}] [expr {$m2_x + 1.7}] [expr {$m2_y + 5.6}]
+rect metal1 [expr {$m2_x - 1.7}] [expr {$m2_y + 5.1}] [expr {$m2_x + 1.7}] [expr {$m2_y + 5.6}]
+rect metal1 [expr {$m2_x - 1.7}] [expr {$m2_y - 5.6}] [expr {$m2_x + 1.7}] [expr {$m2_y - 5.1}]
+
+# Cascode gate out across the ring and along the band's foot to C3
+set exit_bottom [expr {$ring_bottom + 1.3}]
+set exit_top [expr {$ring_bottom + 2.0}]
+via_stack [expr {$m2_x + 1.16}] $exit_bottom [expr {$m2_x + 1.7}] $exit_top 1 2
+rect metal2 [expr {$m2_x + 1.16}] $exit_bottom [expr {$ring_right + 1.5}] $exit_top
+via_stack [expr {$ring_right + 0.3}] $exit_bottom [expr {$ring_right + 1.5}] $exit_top 2 4
+rect metal4 [expr {$ring_right + 0.3}] $cgate_bottom [expr {$ring_right + 1.5}] $exit_top
+
+# Ring tied down to the vss plane in two places
+foreach left [list [expr {$m1_x - 5.0}] [expr {$m1_x + 1.0}]] {
+    via_stack $left $ring_bottom [expr {$left + 4.0}] [expr {$ring_bottom + 1.0}] 1 3
+    rect metal3 $left [expr {$dec_top - 0.5}] [expr {$left + 4.0}] $ring_bottom
+}
+
+# Cex left of the ring, mirrored so that its top plate faces the gate bar
+set cex_y [expr {$ring_top + 2.2 - $cex_size / 2.0 - 0.2}]
+kit_device xc2 sky130_fd_pr__cap_mim_m3_1 $cex_x $cex_y w $cex_size l $cex_size orient h
+lassign [mim_plate $cex_size $cex_x $cex_y] cex_left
+set cex_top_right [lindex [mim_top $cex_size $cex_x $cex_y 1] 2]
+
+# Gate: bar up to the pin, and across the ring to Cex's top plate
+rect metal4 $bar_left $last_row $bar_right $top_edge
+rect metal4 [expr {$cex_top_right - 1.0}] [expr {$cex_y - 1.2}] $bar_right [expr {$cex_y + 1.2}]
+
+# Source: spine over the top of the ring to Cex's bottom plate, up to metal4
+# for the pin
+set source_left [expr {$m1_x + 2.5}]
+set source_right [expr {$m1_x + 6.0}]
+rect metal3 $cex_left [expr {$ring_top + 0.2}] $spine_right [expr {$ring_top + 2.2}]
+via_stack $source_left [expr {$ring_top + 0.2}] $source_right [expr {$ring_top + 2.2}] 3 4
+rect metal4 $source_left [expr {$ring_top + 0.2}] $source_right $top_edge
+
+# vss pins either side of the source pin, down to the ring on metal2
+set vss_pins [list [expr {$m1_x - 6.0}] [expr {$m1_x + 6.5}]]
+foreach left $vss_pins {
+    set right [expr {$left + 1.5}]
+    via_stack $left [expr {$ring_top - 0.9}] $right [expr {$ring_top - 0.1}] 1 2
+    rect metal2 $left [expr {$ring_top - 0.9}] $right $top_edge
+    via_stack $left [expr {$top_edge - 1.2}] $right $top_edge 2 4
+}
+
+# Drain: M2's drain strap straight up to the pin
+set drain_left [expr {$m2_x + 0.07}]
+set drain_right [expr {$m2_x + 1.8}]
+rect metal4 $drain_left [expr {$m2_y - 4.5}] $drain_right $top_edge
+
+# Input DC block Cin: two units side by side
+set cin_y [expr {$top_edge - 1.0 - $cin_size / 2.0 - 0.2}]
+lassign [mim_pair xc1 $cin_size 4.0 $cin_y] gap_left gap_right
+set cin_half [expr {$cin_size / 2.0}]
+rect metal4 [expr {$gap_left - 1.0}] [expr {$cin_y - $cin_half + 0.2}] [expr {$gap_right + 1.0}] [expr {$cin_y + $cin_half - 0.2}]
+rect via4 [expr {$gap_left + 0.25}] [expr {$cin_y - 10.0}] [expr {$gap_right - 0.25}] [expr {$cin_y + 10.0}]
+
+# lg_in on metal5 from the top plates' bridge to the top edge
+set lg_middle [expr {($gap_left + $gap_right) / 2.0}]
+rect metal5 [expr {$lg_middle - 2.0}] [expr {$cin_y - 10.4}] [expr {$lg_middle + 2.0}] $top_edge
+
+# rfin: the mirrored unit's bottom-plate column out to the left edge
+set rfin_right [lindex [mim_strip $cin_size [expr {4.0 + $cin_hx}] $cin_y 1] 2]
+rect metal4 0 [expr {$cin_y - 10.0}] $rfin_right [expr {$cin_y + 10.0}]
+
+# vdd riser beside the drain pin, from the array's strap to the top edge
+set rdamp_x [expr {$ring_right + 0.3 + $rdamp_width / 2.0 + 0.83}]
+set riser_left [expr {$rdamp_x + 2.6}]
+set riser_right [expr {$riser_left + 2.0}]
+rect metal5 $riser_left [expr {$dec_top - 2.0}] $riser_right $top_edge
 
 # Output: Cs in series, Cp to vss, R_damp across Ld
-set cs_y [expr {$top_edge - 1.0 - $cs_hy}]
-place xc4 sky130_fd_pr__cap_mim_m3_1 $cs_x $cs_y w $cs_size l $cs_size
-lassign [mim_top $cs_size $cs_x $cs_y] cs_top_left cs_top_bottom cs_top_right cs_top_top
+set cs_hx [expr {$cs_size / 2.0 + 0.93}]
+set cp_hx [expr {$cp_size / 2.0 + 0.93}]
+set cs_x [expr {$riser_right + 1.0 + $cs_hx}]
+set cs_y [expr {$top_edge - 1.0 - $cs_size / 2.0 - 0.2}]
+kit_device xc4 sky130_fd_pr__cap_mim_m3_1 $cs_x $cs_y w $cs_size l $cs_size
+set cs_top_left [lindex [mim_top $cs_size $cs_x $cs_y] 0]
 
-# Drain line: collector to the drain pin and to Cs, on metal4
-rect metal4 $collector_left $strap_top [expr {$collector_left + 1.0}] $top_edge
-rect metal4 $collector_left [expr {$cs_top_bottom + 0.5}] [expr {$cs_top_left + 1.0}] [expr {$cs_top_bottom + 3.0}]
+# Drain line: across to R_damp and Cs's top plate just under the top edge
+rect metal4 $drain_left [expr {$top_edge - 3.6}] [expr {$cs_top_left + 1.0}] [expr {$top_edge - 1.8}]
 
-# R_damp below Cs, its drain end up into Cs's top plate
-set rd_hx [expr {$rdamp_w / 2.0 + 0.8}]
-set rd_x [expr {$ring_right + 2.0 + $rd_hx}]
-set rd_y [expr {$cs_y - $cs_hy - 1.5 - ($rdamp_l - 0.16) / 2.0 - 2.8}]
-place xr2 [res_device $rdamp_w] $rd_x $rd_y w $rdamp_w l $rdamp_l
-lassign [res_terminal $rdamp_w $rdamp_l $rd_x $rd_y top] a b c d
-stack $a $b $c $d 1 4
-rect metal4 $a $b $c [expr {$cs_top_bottom + 0.5}]
-res_to_supply $rdamp_w $rdamp_l $rd_x $rd_y $dec_top
+# R_damp beside the ring: drain end up into the drain line, vdd end to the riser
+set rdamp_y [expr {$top_edge - 1.8 - ($rdamp_length - 0.16) / 2.0 - 2.09}]
+kit_device xr2 [res_device $rdamp_width] $rdamp_x $rdamp_y w $rdamp_width l $rdamp_length
+via_stack {*}[res_terminal $rdamp_width $rdamp_length $rdamp_x $rdamp_y top] 1 4
+res_to_riser $rdamp_width $rdamp_length $rdamp_x $rdamp_y bottom $riser_left
 
-# rfout: Cs bottom plate to Cp and the rfout pin, on metal4
-set cp_y $cs_y
-place xc5 sky130_fd_pr__cap_mim_m3_1 $cp_x $cp_y w $cp_size l $cp_size
-lassign [mim_strip $cs_size $cs_x $cs_y] a b c d
+# rfout: Cs bottom plate to Cp's top plate and up to the pin
+set cp_x [expr {$cs_x + $cs_hx + 1.2 + $cp_hx}]
+set cp_y [expr {$top_edge - 1.0 - $cp_size / 2.0 - 0.2}]
+kit_device xc5 sky130_fd_pr__cap_mim_m3_1 $cp_x $cp_y w $cp_size l $cp_size
+lassign [mim_strip $cs_size $cs_x $cs_y] strip_left
 lassign [mim_top $cp_size $cp_x $cp_y] cp_top_left cp_top_bottom cp_top_right cp_top_top
-rect metal4 $a [expr {$cp_y - 1.3}] [expr {$cp_top_left + 0.5}] [expr {$cp_y + 1.3}]
+rect metal4 $strip_left [expr {$cp_y - 1.3}] [expr {$cp_top_left + 0.5}] [expr {$cp_y + 1.3}]
 rect metal4 [expr {$cp_top_left + 0.5}] $cp_top_top [expr {$cp_top_left + 4.0}] $top_edge
 
 # Cp bottom plate down to the vss plane
-lassign [mim_plate $cp_size $cp_x $cp_y] a b c d
-rect metal3 [expr {$a + 2.0}] [expr {$dec_top - 0.5}] $c $b
+lassign [mim_plate $cp_size $cp_x $cp_y] left bottom right
+rect metal3 [expr {$left + 2.0}] [expr {$dec_top - 0.5}] $right [expr {$bottom + 0.5}]
+
+# Cascode gate decoupling C3 right of Cp, its bottom plates on the vss plane
+set c3_y [expr {$cgate_top + 1.0 + $c3_size / 2.0 + 0.2}]
+set c3_left [expr {$right + 1.5}]
+lassign [mim_pair xc3 $c3_size $c3_left $c3_y] gap_left gap_right
+rect metal3 $c3_left [expr {$dec_top - 0.5}] $last_row_right [expr {$c3_y - $c3_size / 2.0}]
+
+# Cascode gate line: the exit, R1 and the bridge between C3's top plates
+rect metal4 [expr {$ring_right + 0.3}] $cgate_bottom [expr {$gap_right + 1.0}] $cgate_top
+rect metal4 [expr {$gap_left - 1.0}] $cgate_bottom [expr {$gap_right + 1.0}] [expr {$c3_y + $c3_size / 2.0 - 1.2}]
+
+# R1 from the cascode gate line to the riser, under Cs
+set r1_x [expr {$riser_right + 0.4 + $r1_width / 2.0 + 0.83}]
+set r1_y [expr {$cgate_top + 0.6 + ($r1_length - 0.16) / 2.0 + 2.09}]
+kit_device xr1 [res_device $r1_width] $r1_x $r1_y w $r1_width l $r1_length
+lassign [res_terminal $r1_width $r1_length $r1_x $r1_y bottom] left bottom right top
+via_stack $left $bottom $right $top 1 4
+rect metal4 $left $cgate_bottom $right $top
+res_to_riser $r1_width $r1_length $r1_x $r1_y top [expr {$riser_right - 1.0}]
+
+# Inner nets named for probes
+net_label cascode_source metal2 [expr {($bus_left + $bus_right) / 2.0}] [expr {$first_row - 0.3}]
+net_label cascode_gate metal1 [expr {$m2_x + 1.43}] [expr {$ring_bottom + 1.6}]
 
 # Pins
-pin rfin metal4 0 [expr {$cin_mid - 2.0}] 1.0 [expr {$cin_mid + 2.0}] 1
-pin lg_in metal5 [expr {$lg_right - 12.0}] [expr {$top_edge - 1.0}] $lg_right $top_edge 2
-pin gate metal4 $cex_top_left [expr {$top_edge - 1.0}] [expr {$cex_top_left + 1.5}] $top_edge 3
-pin source metal3 [expr {$spine_right - 6.0}] [expr {$top_edge - 1.0}] $spine_right $top_edge 4
-pin drain metal4 $collector_left [expr {$top_edge - 1.0}] [expr {$collector_left + 1.0}] $top_edge 5
-pin rfout metal4 [expr {$cp_top_left + 0.5}] [expr {$top_edge - 1.0}] [expr {$cp_top_left + 4.0}] $top_edge 6
-pin vdd metal5 [expr {$dec_right - 20.0}] 0 $dec_right 2.0 7
-pin vss metal3 0 20.0 2.0 40.0 8
+pin rfin metal4 1 0 [expr {$cin_y - 2.0}] 1.0 [expr {$cin_y + 2.0}]
+pin lg_in metal5 2 [expr {$lg_middle - 2.0}] $pin_bottom [expr {$lg_middle + 2.0}] $top_edge
+pin gate metal4 3 $bar_left $pin_bottom $bar_right $top_edge
+pin source metal4 4 $source_left $pin_bottom $source_right $top_edge
+pin drain metal4 5 $drain_left $pin_bottom $drain_right $top_edge
+pin rfout metal4 6 [expr {$cp_top_left + 0.5}] $pin_bottom [expr {$cp_top_left + 4.0}] $top_edge
+pin vdd metal5 7 $riser_left $pin_bottom $riser_right $top_edge
+pin vdd metal5 7 [expr {$dec_right - 20.0}] 0 $dec_right 2.0
+foreach left $vss_pins {
+    pin vss metal4 8 $left $pin_bottom [expr {$left + 1.5}] $top_edge
+}
+pin vss metal3 8 0 20.0 2.0 40.0
 
-select top cell
-save lna_core
-writeall force
-gds write ../lna_core.gds
-quit -noprompt
+finish_cell lna_core
