@@ -39,7 +39,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 # Drawn blocks: one Magic script each, run in its own folder, which gets the
 # .mag of the block and of the kit's generated devices; the GDS lands beside it
-DRAWN := lna_core lna_mirror lna_dac
+DRAWN := lna_core lna_mirror lna_dac lna_pd
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
