@@ -10,9 +10,12 @@ from lagoon_gain.spice import Session, SpiceError
 # Bench bias: kit devices of M3's and M4's size at I_nom, fed to the gate through
 # R_bias's 40 kohm, and the cascode bias at 0.85 vdd from kit resistors, as the
 # mirror does
+JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
+             "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+             "nrd='0.29 / W' nrs='0.29 / W'")
 BIAS = f"""
 ibias vdd nbias 300u
-xm3 replica nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=24 {JUNCTIONS}
+xm3 replica nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 mult=24 m=24 ad=0.165 as=0.165 pd=1.33 ps=1.33
 xm4 nbias cascode replica 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 {JUNCTIONS}
 cbias nbias 0 2p
 rbias nbias gate 40k

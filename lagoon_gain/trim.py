@@ -8,11 +8,11 @@ from dataclasses import dataclass
 
 import numpy
 
-# Target of every trim: typical S21 at 2.4 GHz (tt, code 8, 27 C, 1.8 V) with the
-# core, mirror and DAC extracted, from the sp bench's trim table at tt. The sp
+# Target of every trim: typical S21 at 2.4 GHz (tt, code 8, 27 C, 1.8 V) with
+# every analog block extracted, from the sp bench's trim table at tt. The sp
 # bench's row trim_target fails when its own code-8 reading moves more than
 # 0.1 dB from this value.
-TYPICAL_S21_DB = 16.28
+TYPICAL_S21_DB = 15.02
 
 # Reading checks
 WINDOW_BELOW_DB = 4.0

@@ -354,14 +354,22 @@ rect metal3 $c3_left [expr {$dec_top - 0.5}] $last_row_right [expr {$c3_y - $c3_
 rect metal4 [expr {$ring_right + 0.3}] $cgate_bottom [expr {$gap_right + 1.0}] $cgate_top
 rect metal4 [expr {$gap_left - 1.0}] $cgate_bottom [expr {$gap_right + 1.0}] [expr {$c3_y + $c3_size / 2.0 - 1.2}]
 
-# R1 from the cascode gate line to the riser, under Cs
+# R1 from the cascode gate line to the cascode pin, under Cs
 set r1_x [expr {$riser_right + 0.4 + $r1_width / 2.0 + 0.83}]
 set r1_y [expr {$cgate_top + 0.6 + ($r1_length - 0.16) / 2.0 + 2.09}]
 kit_device xr1 [res_device $r1_width] $r1_x $r1_y w $r1_width l $r1_length
 lassign [res_terminal $r1_width $r1_length $r1_x $r1_y bottom] left bottom right top
 via_stack $left $bottom $right $top 1 4
 rect metal4 $left $cgate_bottom $right $top
-res_to_riser $r1_width $r1_length $r1_x $r1_y top [expr {$riser_right - 1.0}]
+
+# Cascode bias line: R1's far end on metal4 under Cs and Cp, and up to the
+# top edge in the gap between Cp and C3
+lassign [res_terminal $r1_width $r1_length $r1_x $r1_y top] left bottom right top
+via_stack $left $bottom $right $top 1 4
+set cascode_left [expr {[lindex [mim_strip $cp_size $cp_x $cp_y] 2] + 0.5}]
+set cascode_right [expr {$cascode_left + 0.6}]
+rect metal4 $left $bottom $cascode_right [expr {$bottom + 1.0}]
+rect metal4 $cascode_left $bottom $cascode_right $top_edge
 
 # Inner nets named for probes
 net_label cascode_source metal2 [expr {($bus_left + $bus_right) / 2.0}] [expr {$first_row - 0.3}]
@@ -374,11 +382,12 @@ pin gate metal4 3 $bar_left $pin_bottom $bar_right $top_edge
 pin source metal4 4 $source_left $pin_bottom $source_right $top_edge
 pin drain metal4 5 $drain_left $pin_bottom $drain_right $top_edge
 pin rfout metal4 6 [expr {$cp_top_left + 0.5}] $pin_bottom [expr {$cp_top_left + 4.0}] $top_edge
-pin vdd metal5 7 $riser_left $pin_bottom $riser_right $top_edge
-pin vdd metal5 7 [expr {$dec_right - 20.0}] 0 $dec_right 2.0
+pin cascode metal4 7 $cascode_left $pin_bottom $cascode_right $top_edge
+pin vdd metal5 8 $riser_left $pin_bottom $riser_right $top_edge
+pin vdd metal5 8 [expr {$dec_right - 20.0}] 0 $dec_right 2.0
 foreach left $vss_pins {
-    pin vss metal4 8 $left $pin_bottom [expr {$left + 1.5}] $top_edge
+    pin vss metal4 9 $left $pin_bottom [expr {$left + 1.5}] $top_edge
 }
-pin vss metal3 8 0 20.0 2.0 40.0
+pin vss metal3 9 0 20.0 2.0 40.0
 
 finish_cell lna_core

@@ -7,15 +7,16 @@ xdac iref nbias code0 code1 code2 code3 vdd vss lna_dac
 xpd pd iref nbias vdd vss lna_pd
 
 * off-chip of the drawn core
-xlg lg_in lg_gate ind_q15 inductance=8.5n
+xlg lg_in lg_gate ind_q15 inductance=8.25n
 xls source vss ind_q15 inductance=0.3n
 * Ld with the output match is matched best a little above the band
-xld vdd drain ind_q15 inductance=7n
+xld vdd drain ind_q15 inductance=6.75n
 
 * M1's gate resistance, which the kit's model and a capacitance-only
 * extraction leave out: 240 drawn fingers of 1 um, each 48.2 ohm/sq poly
-* contacted at one end (107 ohm) and one poly contact (145 ohm)
-rgate_est lg_gate gate 1.1
+* contacted at one end (154 ohm with its head) through one 145 ohm poly
+* contact, 1.29 ohm in parallel, and 0.38 ohm of straps, bar and lead
+rgate_est lg_gate gate 1.7
 
 * Estimated loads inside each drawn block, included by the benches only
 * while that block runs as schematic (spice/loads/)

@@ -1,16 +1,20 @@
 * lna_core estimated loads, used only while the core runs as schematic.
-* MIM bottom plates to substrate at 0.012 fF/um2 plus 0.074 fF/um of edge
-* (metal3 over field); the kit's MIM model has none.
+* Values from the capacitance-only extraction of the drawn core, rounded; the
+* kit's MIM model has no bottom-plate or fringe capacitance. The 12 fF from the
+* gate to M1's drain (cascode_source) has no port here and is left out.
 .subckt lna_core_loads rfin lg_in gate source drain rfout vss
-* Cin bottom plates (2 x 28 x 28 um) and the pin wire
-cw_rfin rfin vss 40f
-cw_lg_in lg_in vss 8f
-* gate line across M1's 120 fingers and Cex
-cw_gate gate vss 20f
-* M1 source strap and Cex bottom plate
-cw_source source vss 12f
-* M2 drains, R_damp and the Cs top plate's wire
-cw_drain drain vss 25f
-* Cs bottom plate and the pin wire
-cw_rfout rfout vss 15f
+* Cin bottom plates and the rfin line, and the top plates' fringe to them
+cw_rfin rfin vss 32f
+cw_lg_in lg_in vss 5f
+cw_cin lg_in rfin 141f
+* gate bar, straps and poly heads of M1's 240 fingers, Cex's fringe
+cw_gate gate vss 58f
+cw_gate_source gate source 22f
+* M1's source straps and pin line, Cex's bottom plate
+cw_source source vss 16f
+* drain line, R_damp's end and Cs's top plate fringe
+cw_drain drain vss 6f
+cw_cs drain rfout 33f
+* Cs's and Cp's bottom plates and the pin line
+cw_rfout rfout vss 29f
 .ends lna_core_loads
