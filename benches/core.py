@@ -4,7 +4,7 @@
 import sys
 
 import rfbench
-from lagoon_gain import rf
+from lagoon_gain import netlist, rf
 from lagoon_gain.spice import Session, SpiceError
 
 # Bench bias: kit devices of M3's and M4's size at I_nom, fed to the gate through
@@ -54,6 +54,16 @@ xcore_loads rfin lg_in gate source drain rfout 0 lna_core_loads
     return path
 
 
+def drain_wiring_ff(corner, loads):
+    """Wiring capacitance on the drain but Cs's fringe to rfout: the extraction's, or the estimate's on the schematic."""
+    try:
+        wiring = netlist.net_capacitance(corner.netlist.read_text(), "lna_core", "drain", skip=("rfout",))
+        wiring += netlist.net_capacitance(loads.read_text(), "lna_core_loads", "drain", skip=("rfout",))
+    except ValueError as error:
+        sys.exit(f"core: {error}")
+    return wiring * 1e15
+
+
 def lumped_inductors():
     lines = [*rfbench.lumped_inductors().values(), rfbench.gate_resistor()[0]]
     return "\n".join(lines).replace(" vss ", " 0 ")
@@ -78,6 +88,7 @@ def main():
         "nf_db": nf_db,
         "s21_db": rf.db20(rf.at_frequency(freqs, s["S_2_1"], rfbench.FREQUENCY)),
         "s11_db": rf.db20(rf.at_frequency(freqs, s["S_1_1"], rfbench.FREQUENCY)),
+        "drain_wiring_ff": drain_wiring_ff(corner, corner.folder / "block_loads.spice"),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
