@@ -37,7 +37,7 @@ def test_loads_follow_the_view(tmp_path):
     netlist.write_text(CELLS + "* lna_dac\n.subckt lna_dac iref nbias code0 code1 code2 code3 vdd vss\n.ends\n")
     corner = rfbench.Corner("tt", "tt", 27, 1.8, "", tmp_path / "header.spice", netlist, tmp_path)
     text = rfbench.block_loads(corner).read_text()
-    assert "cw_rfin rfin vss 40f" in text
+    assert "cw_rfin rfin vss 32f" in text
     assert ".subckt lna_mirror_loads nbias gate vss\n.ends" in text
     assert "cw_nbias nbias vss 30f" in text
 
