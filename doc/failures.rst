@@ -35,8 +35,10 @@ M3 is M1/10 with the same 2 um finger, but M1 sits at Vds 0.73 V and M3 at its
 own Vgs of 0.93 V. M1 then carries 9.0 times M3, and with a 300 uA reference
 M1 ran at 2.68 mA at code 8 instead of 3.06 mA.
 
-Fix: the DAC's PMOS reference diode is 45 um instead of 50 um, so each unit
-carries 13.3 uA and I_nom is 333 uA. M1 carries 3.0 mA at I_nom.
+Fix, at the time: the DAC's PMOS reference diode was 45 um instead of 50 um, so
+each unit carried 13.3 uA and I_nom was 333 uA. The cascoded mirror (below) later
+brought the ratio back to ten, and the reference went back to 48 um with 300 uA
+for I_nom.
 
 Stored trim target
 ------------------
@@ -45,7 +47,8 @@ it with the typical reading (code 8 at tt, 27 C, 1.8 V) and stopped with an
 error, because the schematic read 15.53 dB.
 
 Fix: TYPICAL_S21_DB is taken from that run, and was moved again when Ld and the
-benches' reference sink changed (15.63 dB now).
+benches' reference sink changed (15.63 dB then). It has followed every
+extraction since (see First extraction and Output matched in the band).
 
 Transient bench time step
 -------------------------
@@ -262,3 +265,115 @@ the linear part of that voltage's own IM3 taken off. The model carries no gm2.
 It reads IIP3 -2.3 dBm, 1.2 dB above the amplifier's own two-tone. What is left
 is not modelled: the input network at twice the carrier and at the tones'
 difference frequency.
+
+The entries below come from matching the output in the band, drawing lna_pd and
+mending the drawn core and mirror. Where a figure names the extraction, it is
+from ``signoff sim`` on the extracted blocks; the first two attempts of the
+output ran in a sweep deck on the previous extraction of the core with its MIM
+and resistor sizes changed in the netlist, which is not kept in the project.
+
+Output matched in the band, three attempts
+------------------------------------------
+The signed-off output peaked near 2.05 GHz, and S22 at 2.4 GHz read -5 to -6.5
+dB. The rows ask for S22 at both band edges at most -10 dB and S21 flat within
+0.3 dB across 2.400 to 2.4835 GHz at every corner, with the trim's reach (code
+15 at least 0.3 dB above the target at ss, code 0 at least 0.3 dB below it at
+ff) now at both passive corners of each process. Figures are the worst over the
+lock corners for S22 and flatness, and the 27 C, 1.8 V trim table for the reach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - S22 (dB)
+     - flatness (dB)
+     - code 15 at ss, res and cap high / low
+     - code 0 at ff, res and cap low / high
+   * - 1: Ld 8 nH, the old Cs, Cp and R_damp
+     - -7.9 (ff_cold, 2.400 GHz)
+     - 0.29 (ss_cold)
+     - +0.86 / -0.43, saturated
+     - -1.88 / -0.58
+   * - 2: Lg 8.5 nH, Ld 7 nH, R_damp 2.85 x 3.5 um, Cs 19 x 19 um, Cp 14 x 14 um
+     - -12.8
+     - 0.22
+     - not run / -0.08, saturated
+     - not run / -0.82
+   * - 3: as 2 with a DAC step of I_nom / 12, then retuned on the new extraction (Lg 8.25 nH, Ld 6.75 nH)
+     - -13.2
+     - 0.23
+     - +1.37 / +0.55
+     - -5.85 / -4.82
+
+In attempt 1 the output was matched near 2.45 GHz, but the MIM corners moved the
+match by about 10% between cap high and cap low, so S22 at the band's low edge
+failed at ff_cold while the input's own downward tilt (the drain's short-circuit
+current falls as 1/f) left ss at 0.29 dB of flatness. Attempt 2 put the input's
+resonance a little above the band as well (Lg 8.5 nH), which halves the input's
+tilt for about 4 dB of S11 (-15.5 to -11 dB at tt), and lowered R_damp so that
+the output's loaded Q is near 2. S22 and flatness then held, but the res and cap
+low corner costs 1 dB of gain at ss (0.43 dB from R_damp, 0.19 dB from the MIM
+and 0.4 dB from the process) and the old step of I_nom / 24 could not reach it.
+A step of I_nom / 16 gave +0.24 dB. Attempt 3 doubles the step, so code 15 is
+1.58 I_nom and code 0 is 0.33 I_nom, far wider than the specification's "about
+0.7 to 1.3"; code 0 is never picked. That step broke the mirror at code 0 (next
+entry), and the first full extraction read the output 2% low, so Ld went to 6.75
+nH and Lg to 8.25 nH. S11 is -10.2 dB at tt.
+
+Mirror at code 0 with the wider step
+------------------------------------
+With code 0 at 100 uA the cascode replica M4, its gate at vdd, sat in triode:
+its source follows nbias (0.73 V at ff_cold) while M1's drain sits under M2's
+gate at vdd, 0.99 V. The mirror error read 20.9% at ff_cold on the schematic and
+28% with M1 written finger by finger. A plain diode M3 cannot sit at M1's drain
+voltage, and a follower that lifts the diode node needs more headroom than the
+DAC has at ss_cold.
+
+Fix: M2's and M4's gates share a cascode bias of 0.85 vdd, from a divider of 20
+equal res_high_po segments in the mirror (5 uA, on in power-down too). M4 then
+saturates at every code and corner, and M1 keeps 0.3 to 0.75 V across it. The
+mirror bench reads at most 6.8% on the schematic and 8.3% extracted.
+
+Corner shift scaled by the instance's width
+-------------------------------------------
+With M3 drawn as one row of 1 um fingers, the extracted mirror read 24 to 25% at
+ss and 16% at ff_cold against 5 to 11% on the schematic. Magic extracts every
+finger as its own W=1 device, and the kit scales a corner's threshold shift by
+the instance's W (0.035 * 7 / W + 0.965), so a 1 um finger moves 25% more than a
+W=240 instance. The bench's kit M1, one W=240 nf=240 instance, no longer
+matched the extracted M3.
+
+Fix: M1 and M3 are written finger by finger in the schematics (W 1, nf 1, mult
+240 and 24, each finger's share of the shared diffusion), and the benches' kit
+M1 likewise, so the schematic, the extraction and the benches see one model.
+
+Dummies left in LVS
+-------------------
+The first core drew the two end fingers of each M1 row with their gates on vss.
+The sign-off's LVS drops a dummy only when its gate, source and drain are one
+net, so the 20 dummies stayed in the layout's netlist and LVS failed.
+
+Fix: each dummy's gate and outer column are tied to the row's end column, M1's
+source in the core and vss in the mirror, so the dummy is off and dropped.
+
+Tone gain read 0.1 dB low
+-------------------------
+The known-answer test of the transient's tone gain, a sine on uneven steps of up
+to 30 ps, read 15.93 dB for 16.00. The bench resampled the simulator's points
+linearly onto a fine grid before taking the 2.4 GHz phasor, and linear
+interpolation of a 2.4 GHz sine at the tone windows' 25 ps steps loses 0.10 dB.
+
+Fix: the tone's amplitude is a least-squares fit of the tone, its second and
+third harmonics and an offset to the simulator's own points. The test reads
+16.00 dB, and the transient's gain now sits 0.07 dB below the sp bench at tt.
+
+Drain line slip invisible at 2.4 GHz
+------------------------------------
+The planted layout slip, the drain pin on the wrong edge so that the drain line
+runs under the vss plane, adds 34 fF to the drain. With the output matched above
+the band it moved S21 at 2.4 GHz by +0.02 dB and S22 by -1.6 dB, the wrong way
+for any row, and the sign-off takes no fault on a wiring budget in a [[goal]].
+
+Fix: the core bench reads the capacitors on the drain from the extracted netlist,
+and a row in the core's configuration holds them to 30 fF (20 fF drawn). The slip
+reads 58.7 fF.
