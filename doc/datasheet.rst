@@ -2,38 +2,40 @@ lagoon-gain datasheet
 =====================
 
 lagoon-gain amplifies a 2.4 GHz signal between two 50 ohm ports on SKY130. The
-input device M1 (nfet_01v8, 240 um in 120 fingers of 2 um) sits under a cascode
-M2 whose gate is held at vdd through 1 kohm and 1.6 pF. At 3 mA M1 runs near
+input device M1 (nfet_01v8, 240 um in 240 fingers of 1 um) sits under a cascode
+M2 whose gate is held at 0.85 vdd through 1 kohm and 1.6 pF. At 3 mA M1 runs near
 weak inversion (0.0125 mA/um), so its gm follows the bias current and the trim
 can move the gain. Lg and Ls match the input together with Cex, a 0.08 pF MIM
 capacitor across M1's gate and source; the input's real part sits a little
-under 50 ohm. Ld with R_damp across it loads the drain, and a series Cs with a
-shunt Cp match the output. The output peaks near 2.1 GHz, below the carrier.
-There a high MIM corner lowers the tank's peak but passes more of the drain
-swing through Cs, and the two nearly cancel, so the MIM corners move S21 at
-2.4 GHz by under 0.05 dB. The price is a slope across the band: at tt S21 peaks
-at about 17.5 dB near 2.1 GHz and falls by about 0.6 dB from 2.40 to 2.48 GHz
-(sp sweep, 100 MHz steps). Lg, Ls and Ld are lumped models with a Q of 15
-outside the core.
+under 50 ohm and its resonance a little above the band. Ld with R_damp across it
+loads the drain, and a series Cs with a shunt Cp match the output to 50 ohm with
+a loaded Q near 2, best a little above the band. The input alone tilts S21 down
+across the band, because the drain's short-circuit current falls as 1/f, and the
+output rises against it, so S21 stays within 0.23 dB across 2.400 to 2.4835 GHz
+at every corner. Lg, Ls and Ld are lumped models with a Q of 15 outside the core.
 
-The bias comes from a replica M3 (M1 / 10, same finger) under a cascode replica
-M4, whose gate is at vdd like M2's, so M3's drain follows M1's. A 40 kohm
-res_high_po resistor carries the bias into M1's gate. The trim DAC feeds the
-mirror with 12.5 uA units: 16 base units and code units on top, so
-I(code) = I_nom (2/3 + code / 24), where I_nom = 300 uA is the reference at which
-M1 carries 3.0 mA. Code 0 gives 0.67 I_nom, code 8 gives I_nom and code 15 gives
-1.29 I_nom. Unused DAC units go to a dump load that copies M3, so the DAC draws
-the same current at every code. A power-down switch pulls the DAC's PMOS gate
-line to vdd and nbias to vss.
+The bias comes from a replica M3 (M1 / 10, one row of M1's drawn fingers) under a
+cascode replica M4 whose gate shares M2's bias, so M3's drain follows M1's. The
+cascode bias, 0.85 vdd, comes from a divider of 20 equal res_high_po segments in
+the mirror (5 uA). A 40 kohm res_high_po resistor carries the bias into M1's
+gate. The trim DAC feeds the mirror with 25 uA units (four 6 um fingers of the
+reference's 6.25 uA each): a base of 100 uA and code units on top, so
+I(code) = I_nom (1/3 + code / 12), where I_nom = 300 uA is the reference at which
+M1 carries 3.0 mA. Code 0 gives 0.33 I_nom, code 8 gives I_nom and code 15 gives
+1.58 I_nom. That span is wider than the specification's "about 0.7 to 1.3"
+because, with the output matched, the low resistor and MIM corner costs about 1
+dB of gain at ss, and code 15 must still reach the target there. Unused DAC units
+go to a dump load that copies M3, so the DAC draws the same current at every
+code. A power-down switch pulls the DAC's PMOS gate line to vdd and nbias to vss.
 
-The core, the mirror and the DAC are drawn in Magic. Unless another run is
-named, every figure in this datasheet comes from ``signoff run
-signoff/lna.toml`` in the clean-clone CI run of this revision (``.ci/run``),
-with those three blocks extracted (capacitance only), lna_pd as schematic and
-lna_ctrl synthesised to kit cells. Figures marked "model" come from the
-Verilog-A model (model/lna.va) that the model bench builds from block runs at
-the same corner. The README's table gives the schematic figure beside each
-extracted one.
+The core, the mirror, the DAC and the power-down switch are drawn in Magic.
+Unless another run is named, every figure in this datasheet comes from ``signoff
+run signoff/lna.toml`` of this revision, with those four blocks extracted
+(capacitance only), M1's gate resistance added as a 1.7 ohm estimate computed
+from the drawn fingers, and lna_ctrl synthesised to kit cells. Figures marked
+"model" come from the Verilog-A model (model/lna.va) that the model bench builds
+from block runs at the same corner. The README's table gives the schematic
+figure beside each extracted one.
 
 Ports
 -----
@@ -125,159 +127,182 @@ passives low).
      - from
    * - S21 at 2.4 GHz (dB)
      - at least 10
-     - 16.28
-     - 15.69
-     - 17.07
-     - 17.16
+     - 15.02
+     - 14.23
+     - 15.96
+     - 15.94
      - ext, sp bench
    * - NF at 2.4 GHz, 290 K source (dB)
      - at most 4.5 (3.5 at tt, stretch)
-     - 1.61
-     - 1.97
-     - 1.21
-     - 1.17
+     - 1.90
+     - 2.44
+     - 1.47
+     - 1.34
      - ext, sp bench
    * - S11 at 2.4 GHz (dB)
      - at most -8
-     - -15.5
-     - -14.7
-     - -15.0
-     - -16.5
+     - -10.2
+     - -10.5
+     - -11.3
+     - -10.3
      - ext, sp bench
-   * - S22 at 2.4 GHz (dB)
-     - none
-     - -6.0
-     - -5.0
-     - -5.1
-     - -6.5
+   * - S22 at 2.400 GHz (dB)
+     - at most -10
+     - -16.5
+     - -13.8
+     - -14.8
+     - -13.5
+     - ext, sp bench
+   * - S22 at 2.4835 GHz (dB)
+     - at most -10
+     - -19.3
+     - -13.2
+     - -14.1
+     - -17.7
+     - ext, sp bench
+   * - S21 flatness, 2.400 to 2.4835 GHz (dB)
+     - at most 0.3
+     - 0.09
+     - 0.20
+     - 0.23
+     - 0.02
+     - ext, sp bench
+   * - S21 at 1.9 GHz less S21 at 2.44 GHz (dB)
+     - printed
+     - -3.4
+     - -2.6
+     - -2.4
+     - -3.9
+     - ext, sp bench
+   * - S21 at 4.8 GHz less S21 at 2.44 GHz (dB)
+     - printed
+     - -16.7
+     - -17.6
+     - -17.4
+     - -15.6
      - ext, sp bench
    * - least Rollett K, 0.1 to 10 GHz
      - above 1
-     - 3.35
-     - 3.89
-     - 3.58
-     - 2.57
+     - 6.61
+     - 8.13
+     - 7.22
+     - 5.35
      - ext, sp bench
    * - greatest \|Δ\|, 0.1 to 10 GHz
      - below 1
-     - 0.9979
+     - 0.9978
      - 0.9980
-     - 0.9979
-     - 0.9977
+     - 0.9978
+     - 0.9976
      - ext, sp bench
    * - trim code picked
-     -
+     - 
      - 8
-     - 12
-     - 12
-     - 7
+     - 8
+     - 8
+     - 9
      - ext, sp bench
    * - \|S21 - typical\| with the picked code, 27 C, 1.8 V (dB)
      - at most 1.0
      - 0.00
      - 0.05
      - 0.05
-     - 0.03
+     - 0.09
      - ext, sp bench
    * - the same with the reset code 8, untrimmed (dB)
      - printed
      - 0.00
-     - 0.41
-     - 0.41
-     - 0.15
+     - 0.05
+     - 0.05
+     - 0.21
      - ext, sp bench
    * - tone gain after power-up, reset, writes and wake-up (dB)
      - at least 10
-     - 16.19
-     - 15.57
-     - 16.95
-     - 17.08
+     - 14.95
+     - 14.12
+     - 15.85
+     - 15.88
      - ext, tran bench
    * - supply power (mW)
      - at most 12 at tt
-     - 6.14
-     - 6.35
-     - 6.21
-     - 6.66
+     - 6.08
+     - 5.66
+     - 5.56
+     - 6.96
      - ext, tran bench
    * - macro's own power-down current (uA)
      - printed
-     - 0.60
-     - 4.6
-     - 0.36
-     - 0.26
+     - 5.1
+     - 6.9
+     - 4.4
+     - 5.8
      - ext, tran bench
    * - wake-up, enable write to ready (ns)
      - 64 clocks
      - 1280.6
      - 1280.8
-     - 1280.7
+     - 1280.8
      - 1280.5
      - ext, tran bench
-   * - S21 of the model at 2.4 GHz (dB)
-     -
-     - 16.40
-     - 15.77
-     - 17.16
-     - 17.29
-     - model
    * - \|model S21 - transistor S21\| (dB)
      - at most 0.5
-     - 0.12
-     - 0.09
-     - 0.10
-     - 0.13
+     - 0.18
+     - 0.15
+     - 0.16
+     - 0.26
      - model against ext, model bench
    * - NF of the model at 2.4 GHz (dB)
      - none
-     - 1.69
-     - 2.20
-     - 1.33
-     - 1.19
+     - 1.97
+     - 2.61
+     - 1.56
+     - 1.34
      - model
    * - IIP3 (dBm)
      - at least -12 at tt (-10 stretch)
-     - -2.3
-     - -4.2
-     - -4.1
-     - -3.0
+     - -2.9
+     - -5.7
+     - -5.5
+     - -2.7
      - model, model bench
    * - IIP3 of the amplifier's own two-tone (dBm)
      - printed
-     - -3.5
+     - -3.7
      - not run
      - not run
      - not run
      - ext, model bench
    * - input P1dB, fixed bias (dBm)
      - printed
-     - -13.8
-     - -14.4
      - -14.3
-     - -15.2
+     - -16.6
+     - -16.5
+     - -13.4
      - ext, model bench
    * - DAC INL / DNL (LSB)
      - at most 0.5
-     - 0.0004 / 0.0002
-     - 0.0009 / 0.0004
-     - 0.0003 / 0.0002
-     - 0.0004 / 0.0002
+     - 0.0009 / 0.0003
+     - 0.0023 / 0.0007
+     - 0.0007 / 0.0002
+     - 0.0007 / 0.0002
      - ext, dac bench
 
 Over 30 fixed-seed mismatch samples on the mirror and the DAC at tt the trimmed
-error stays at 0.06 dB or less, while the reset code alone leaves up to 0.35 dB.
-The core alone (signoff/lna_core.toml) reads NF 1.60 dB at tt and 2.08 dB at
-ss_hot, and the mirror's ratio error (signoff/lna_mirror.toml) is at most 6.7%
-against 15%.
+error stays at 0.16 dB or less, while the reset code alone leaves up to 0.37 dB.
+The core alone (signoff/lna_core.toml) reads NF 1.89 dB at tt and 2.44 dB at
+ss_hot, the mirror's ratio error (signoff/lna_mirror.toml) is at most 8.3%
+against 15%, and in power-down M1 carries at most 0.0005 uA with the DAC set to
+code 15 (signoff/lna_pd.toml).
 
 Power-down
 ----------
 
 In power-down the supply still carries the 50 uA that the SoC pulls out of iref,
 because the switch holds the DAC's gate line at vdd. The SoC should stop its
-reference in power-down if those 50 uA matter. The tran bench reads 52 uA
-in all at tt, and 0.60 uA of the macro's own (4.6 uA at ss_hot), 150 ns after
-the enable is cleared.
+reference in power-down if those 50 uA matter. The tran bench reads 57 uA in all
+at tt, and 5.1 uA of the macro's own (6.9 uA at ss_hot), 150 ns after the enable
+is cleared. About 5 uA of the macro's own is the cascode bias divider, which
+stays on so that M2's gate needs no settling at wake-up.
 
 Trim
 ----
@@ -285,7 +310,7 @@ Trim
 The trim target is the typical S21, defined as S21 at 2.4 GHz at tt, code 8,
 27 C and 1.8 V of the netlist the figures are judged on, now the extracted
 blocks. It is kept in one place, ``TYPICAL_S21_DB`` in lagoon_gain/trim.py, and
-is 16.28 dB. The sp bench's row trim_target fails at tt when the bench's own
+is 15.02 dB. The sp bench's row trim_target fails at tt when the bench's own
 code-8 reading moves more than 0.1 dB from it, so a change to the circuit or the
 layout that moves the typical gain must update the target.
 
@@ -296,12 +321,16 @@ five readings at most. When code 15 still reads below the target the result is 1
 and when code 0 already reaches it the result is 0; both are flagged saturated
 with the distance from the target. A reading stops the procedure with an error
 and no code when it is missing, not a number, outside typical -4 dB to +3 dB, or
-when a higher code reads more than 0.2 dB below a lower one.
+when a higher code reads more than 0.2 dB below a lower one. Codes 0 to 2 read
+more than 4 dB below typical on a slow part, but the search reads them only on a
+fast part, where they read high.
 
-From code 0 to code 15 S21 moves by 2.06 dB at tt. At 27 C and 1.8 V, code 15 at
-ss with cap high reads 0.33 dB above the target and code 0 at ff with cap low
-1.12 dB below it, so every corner trims to a code inside 1 to 14: 8 at tt, 12 at
-ss and 7 at ff, with at most 0.05 dB of error.
+From code 0 to code 15 S21 moves by 7.1 dB at tt, 0.30 dB for the first step
+above code 8. At 27 C and 1.8 V, code 15 reads 1.37 dB above the target at ss
+with res and cap high and 0.55 dB at ss with res and cap low, and code 0 reads
+5.85 dB below it at ff with res and cap low and 4.82 dB at ff with res and cap
+high (the crossed pairs from ``make crossing-runs``), so every corner trims to a
+code inside 1 to 14 with at most 0.09 dB of error.
 
 The tester runs the procedure through a pipe with ``lagoon-trim``, which asks
 for each code on stdout ("read 8") and takes the measured gain in dB from
@@ -309,114 +338,118 @@ stdin, then prints code, gain_db, saturated and shortfall_db (the README shows
 a session).
 
 S21 at 2.4 GHz at 27 C and 1.8 V for every code, in dB against the target,
-from the extracted sp runs:
+from the extracted sp runs (the design review gives the crossed pairs too):
 
 .. list-table::
    :header-rows: 1
 
    * - code
      - tt
-     - ss, cap high
-     - ff, cap low
+     - ss, res and cap high
+     - ff, res and cap low
    * - 0
-     - -1.37
-     - -1.87
-     - -1.12
+     - -5.66
+     - -5.74
+     - -5.85
    * - 1
-     - -1.14
-     - -1.63
-     - -0.90
+     - -4.29
+     - -4.34
+     - -4.49
    * - 2
-     - -0.94
-     - -1.41
-     - -0.71
+     - -3.25
+     - -3.29
+     - -3.46
    * - 3
-     - -0.75
-     - -1.21
-     - -0.54
+     - -2.42
+     - -2.46
+     - -2.64
    * - 4
-     - -0.57
-     - -1.02
-     - -0.38
+     - -1.76
+     - -1.79
+     - -1.97
    * - 5
-     - -0.41
-     - -0.85
-     - -0.23
+     - -1.20
+     - -1.24
+     - -1.42
    * - 6
-     - -0.26
-     - -0.69
-     - -0.09
+     - -0.74
+     - -0.78
+     - -0.95
    * - 7
-     - -0.13
+     - -0.34
+     - -0.38
      - -0.55
-     - +0.03
    * - 8
      - -0.00
-     - -0.41
-     - +0.15
-   * - 9
-     - +0.12
-     - -0.28
-     - +0.26
-   * - 10
-     - +0.23
-     - -0.16
-     - +0.36
-   * - 11
-     - +0.33
      - -0.05
-     - +0.45
+     - -0.21
+   * - 9
+     - +0.30
+     - +0.25
+     - +0.09
+   * - 10
+     - +0.55
+     - +0.50
+     - +0.35
+   * - 11
+     - +0.78
+     - +0.72
+     - +0.58
    * - 12
-     - +0.43
-     - +0.05
-     - +0.54
+     - +0.98
+     - +0.92
+     - +0.78
    * - 13
-     - +0.52
-     - +0.15
-     - +0.62
+     - +1.16
+     - +1.09
+     - +0.96
    * - 14
-     - +0.61
-     - +0.24
-     - +0.70
+     - +1.32
+     - +1.24
+     - +1.12
    * - 15
-     - +0.69
-     - +0.33
-     - +0.77
+     - +1.46
+     - +1.37
+     - +1.27
 
 Noise
 -----
 
 The sp bench refers NF to a 290 K source at every corner and prints the share of
-each device in the output noise. On the schematic at tt (code 4):
+each device in the output noise. On the schematic at tt (code 7):
 
 .. list-table::
    :header-rows: 1
 
    * - source
      - share of output noise
+   * - M1 (channel and induced gate noise)
+     - 47 %
    * - Lg series loss (Q 15)
-     - 43 %
-   * - M1 (channel, gate and terminal resistances)
-     - 42 %
+     - 32 %
    * - M2
-     - 9 %
+     - 7.2 %
+   * - M1's gate resistance (1.7 ohm estimate from the drawn fingers)
+     - 6.6 %
    * - R_damp
-     - 2.6 %
-   * - R_bias
-     - 1.9 %
-   * - Ls series loss
-     - 1.0 %
+     - 3.8 %
    * - Ld series loss
-     - 0.6 %
+     - 1.4 %
+   * - R_bias
+     - 1.2 %
+   * - Ls series loss
+     - 0.8 %
 
-The extraction splits M1 into its fingers; there Lg gives 45%, R_damp 2.2%,
-R_bias 2.0% and Ls 0.9% at tt and code 8.
+The extraction splits M1 into its fingers; there Lg gives 32%, the gate
+resistance 6.5%, R_damp 3.8% and R_bias 1.2% at tt and code 8. The capacitance-only
+extraction and the kit's models carry no gate resistance, so the 1.7 ohm estimate
+is the only one in the netlist.
 
 Stability
 ---------
 
 The amplifier has no feedback loop and no self-biased block: the bias starts
-from the SoC's reference. Rollett K stays above 2.5 and \|Δ\| below 0.999 from
+from the SoC's reference. Rollett K stays above 5.3 and \|Δ\| below 0.999 from
 0.1 to 10 GHz at every corner, with 10 MHz steps from 0.6 to 2.0 GHz across the
 resonance of the bench's 0.5 nH supply feed with the 42 pF decoupling. \|Δ\| is
 largest at 0.1 GHz, where Cin and Cs block both ports and the reflections are
@@ -444,21 +477,22 @@ follow. The lumped inductors give L and R. gm3 comes from a two-tone run of the
 schematic core at 2.40 and 2.41 GHz, its gate driven and its source and drain
 returned through Ls, Ld and the output port. The levels are set from a
 single-tone compression sweep of the whole amplifier first: three levels 5 dB
-apart, the highest 10 dB under the input P1dB (-23.8, -28.8 and -33.8 dBm per
-tone at tt), where the core's IM3 slope reads 2.91 at tt (within 3.0 plus or
+apart, the highest 10 dB under the input P1dB (-24.3, -29.3 and -34.3 dBm per
+tone at tt), where the core's IM3 slope reads 2.99 at tt (within 3.0 plus or
 minus 0.3 at every corner). The model's S21 is then compared with the whole
 transistor amplifier's at the same code, and the model's own two-tone gives its
 IIP3.
 
-At tt the model reads IIP3 -2.3 dBm and the amplifier's own two-tone at the same
-levels -3.5 dBm (slope 3.01), so the model is 1.2 dB optimistic. It leaves out
+At tt the model reads IIP3 -2.9 dBm and the amplifier's own two-tone at the same
+levels -3.7 dBm (slope 3.01), so the model is 0.8 dB optimistic. It leaves out
 the input network's response at twice the carrier and at the tones' difference
-frequency. ``make model-sweep`` runs the model alone from -50 to -15 dBm per
-tone with the parameters of the last sign-off at tt, and writes
-build/model/sweep.csv and a spectrum (build/model/spectrum.csv). Recorded from
-the CI run of this revision: IIP3 -2.22 dBm, IM3 slope 3.004 over -50 to -35
-dBm. The model's cubic is a weak-nonlinearity polynomial, so it is not run
-above -15 dBm, and it carries no compression of its own beyond that.
+frequency. ``make model-sweep``, which CI does not run, runs the model alone from
+-50 to -15 dBm per tone with the parameters of the last sign-off at tt, and
+writes build/model/sweep.csv and a spectrum (build/model/spectrum.csv). Run on
+the sign-off of this revision it gave IIP3 -2.81 dBm with an IM3 slope
+of 3.003 over -50 to -35 dBm. The model's cubic is a
+weak-nonlinearity polynomial, so it is not run above -15 dBm, and it carries no
+compression of its own beyond that.
 
 Logic
 -----
@@ -489,29 +523,29 @@ Area
      - area (um2)
      - from
    * - lna_core
-     - 197.2 x 192.0
-     - 37,855
+     - 197.2 x 168.6
+     - 33,233
      - layout; the 42 pF decoupling takes about 24,000
    * - lna_mirror
-     - 91.7 x 26.5
-     - 2,430
+     - 91.7 x 27.4
+     - 2,517
      - layout
    * - lna_dac
-     - 229.3 x 25.6
-     - 5,883
+     - 239.9 x 28.7
+     - 6,896
      - layout
    * - lna_pd
-     -
-     - about 100
-     - estimate, not drawn
+     - 3.9 x 7.6
+     - 30
+     - layout
    * - lna_ctrl
      - 50 x 50
      - 2,500
      - routed by the stock flow
    * - macro
      -
-     - about 56,000
-     - estimate: the blocks (48,800) and 15% for the wiring between them
+     - about 52,000
+     - estimate: the blocks (45,176) and 15% for the wiring between them
 
 Touchstone files
 ----------------
@@ -527,7 +561,7 @@ Plots
 ``make plots`` draws these from the last sign-off run and the model sweep:
 S-parameters (doc/plots/sparameters.png), NF against frequency
 (noise_figure.png), Rollett K (stability.png), the trim tables
-(trim_table.png), two-tone linearity (linearity.png) and the three layouts.
+(trim_table.png), two-tone linearity (linearity.png) and the four layouts.
 
 Not met or not built
 --------------------
@@ -535,11 +569,15 @@ Not met or not built
 Every row of the specification is built and met. These limits of the work
 remain:
 
-- lna_pd is not drawn, so the sign-off tool labels the rows "on the schematic"
-  although the three other blocks run extracted.
 - The macro itself is not assembled in layout. The wires between the blocks are
   5 fF estimates in lna_analog, and the macro's area is an estimate.
-- The model's IIP3 is 1.2 dB above the amplifier's own two-tone at tt, and the
-  amplifier's two-tone runs at tt only.
+- rfin has no ESD protection yet.
+- The model is compared with the transistors at 2.4 GHz only; its IIP3 is 0.8 dB
+  above the amplifier's own two-tone at tt, and that two-tone runs at tt only.
+- The code drivers in the command benches and lna_ctrl's cells are simulated from
+  the kit's SPICE netlists, not from their extracted layouts.
 - The reference pin needs 0.36 V of compliance at ss_cold and 1.71 V; the DAC's
   reference diode was not widened.
+- The DAC spans 0.33 to 1.58 I_nom, wider than the specification's "about 0.7 to
+  1.3 times the nominal current", for the trim's reach at ss with the low passive
+  corner.

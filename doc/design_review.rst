@@ -2,19 +2,17 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in
-it and saw only the specification and the plan. They worked concrete cases
-through it by hand and reported the faults they could show. The plan was then
-fixed. A second reading of the plan and the specification added R2-1. The first
-complete circuit was then reviewed on its netlists, waveforms and tables
-(R3-1 to R3-6), and the plan for layout, model and logic was read against the
-project (R4-1 to R4-5). No later review section has been added. The table keeps each finding, the fix, and the test or
-run that covers it today.
+it and saw only the specification and the plan, and the plan was fixed. Later
+reviews read the first complete circuit (R3), the plan for layout, model and
+logic (R4), the signed-off macro (R5) and the plan for the output network, ESD
+protection and the macro (R6). The table keeps each finding, the fix, and the
+test or run that covers it today. R6-1, R6-2, R6-5, R6-6 and R5-9 belong to
+later parts of the plan.
 
 Unless a row says otherwise, figures come from ``signoff run signoff/lna.toml``
-with lna_core, lna_mirror and lna_dac extracted by Magic (capacitance only) and
-lna_pd as schematic. The sign-off tool labels these rows "on the schematic"
-because lna_pd is not drawn. Schematic figures come from
-``signoff sim signoff/lna.toml sp dac tran --schematic``.
+with lna_core, lna_mirror, lna_dac and lna_pd extracted by Magic (capacitance
+only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
+--schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -32,19 +30,16 @@ because lna_pd is not drawn. Schematic figures come from
        error at ss misses 1.0 dB.
      - Loaded Q of the output network 3 or less (R_damp across Ld), Cin of 3 pF or
        more, MIM spread budgeted as +12.5% and -12%, and a reach budget: code 15 at
-       ss and cap high reads 0.3 dB or more above the target, code 0 at ff and cap
-       low 0.3 dB or more below it.
-     - The sp bench prints the 16-code S21 table at 27 C and 1.8 V at every corner,
-       and make crossing-runs adds the crossed pairs. At tt code 8 reads 16.28 dB
-       (the target), code 0 1.37 dB below it and code 15 0.69 dB above. At ss with
-       cap high code 15 reads 0.33 dB above the target and at ff with cap low code 0
-       reads 1.12 dB below it, so the reach budget is met on both sides (R3-1). The
-       lock corners pick codes 8, 12, 12 and 7, none saturated, and trim_hold is at
-       most 0.05 dB. Crossed pairs: ss with cap low picks code 11 (0.01 dB of error),
-       ff with cap high code 7 (0.01 dB), and ff hot at 1.71 V, trimmed at 27 C and
-       1.8 V like ff with cap low, code 7 (0.03 dB). Code 15 at ss with cap low reads
-       0.37 dB above the target. Covered, in CI for the lock corners and by a
-       recorded run for the crossings.
+       ss reads 0.3 dB or more above the target, code 0 at ff 0.3 dB or more below it.
+       Since R6-4 the budget holds at both passive corners of each process.
+     - The sp bench prints the 16-code S21 table at 27 C and 1.8 V and the margins of
+       codes 15 and 0 against the target (code15_margin_db, code0_margin_db) at every
+       corner; make crossing-runs adds the crossed pairs. Code 15 reads 1.37 dB above
+       the target at ss with res and cap high and 0.55 dB at ss with res and cap low;
+       code 0 reads 5.85 dB below it at ff with res and cap low and 4.82 dB at ff with
+       res and cap high (tables below). The lock corners pick codes 8, 8, 8 and 9 with
+       at most 0.09 dB of error; the crossings pick 9, 12 and 6 with at most 0.09 dB.
+       Covered, in CI for the lock corners and by a recorded run for the crossings.
    * - DR-2
      - high
      - With the 50 ohm source at the corner's temperature, a true 4.5 dB reads 3.93
@@ -54,7 +49,7 @@ because lna_pd is not drawn. Schematic figures come from
        tests/test_bench_noise.py runs a matched 3.01 dB pad through that same
        measurement and reads 3.49 dB at 85 C and 2.56 dB at -40 C; tests/test_rf.py
        checks the formula on a pad with a resistive source. The core's own bench
-       (signoff/lna_core.toml, row core_nf) uses the same measurement. Covered.
+       (row core_nf) uses the same measurement. Covered.
    * - DR-3
      - high
      - With 7 to 15 pF of decoupling the 0.5 nH supply feed resonates near the
@@ -62,11 +57,10 @@ because lna_pd is not drawn. Schematic figures come from
      - 42 pF of MIM decoupling in the core, putting the resonance near 1.1 GHz. The K
        sweep has 10 MHz steps from 0.6 to 2.0 GHz.
      - make decoupling-check runs sp with 378 pF more across vdd (ten times the
-       core's decoupling) at tt, ss_hot and ff_cold. At the reset code 8, against the
-       plain sp runs of the sign-off, S21 moved by +0.01 dB at tt, +0.003 dB at
-       ss_hot and +0.03 dB at ff_cold, and NF by less than 0.001 dB, all within 0.2
-       dB. k_min stays at 2.36 or more, lowest at 1.0 GHz near the feed's resonance,
-       with 10 MHz steps from 0.6 to 2.0 GHz. Covered by a recorded run, not by CI.
+       core's decoupling) at tt, ss_hot and ff_cold. Trimmed S21 moved by +0.14 dB at
+       tt, +0.10 dB at ss_hot and -0.08 dB at ff_cold (which picked code 8 instead of
+       9), NF by at most 0.03 dB, all within 0.2 dB; k_min stays at 4.70 or more.
+       Covered by a recorded run, not by CI.
    * - DR-4
      - high
      - When every reading is below (or above) the target, a bisection returns an
@@ -74,8 +68,8 @@ because lna_pd is not drawn. Schematic figures come from
      - The search returns 15 or 0, flagged saturated with the shortfall, and never
        reads outside 0 to 15.
      - tests/test_trim.py (curves wholly below and above, at most five readings). The
-       sp bench prints code and saturated at every corner: codes 8, 12, 12 and 7 at
-       the lock corners, none saturated. Covered.
+       sp bench prints code and saturated at every corner: codes 8, 8, 8 and 9 at the
+       lock corners, none saturated. Covered.
    * - DR-5
      - medium
      - A garbled reading that is still a number (a dropped digit, a power-down
@@ -84,7 +78,9 @@ because lna_pd is not drawn. Schematic figures come from
        read more than 0.2 dB below a lower one.
      - tests/test_trim.py (dropped digit, decimal shift at the last pair, -25 dB,
        reversed pair, missing and non-numeric readings), also through the pipe of the
-       command-line front end. Covered.
+       command-line front end. With the wider DAC step codes 0 to 2 read more than 4 dB
+       below typical at some corners; the search reads them only on a fast part, whose
+       readings are high there. Covered.
    * - DR-6
      - medium
      - A DAC unit of the wrong size hides behind the trim, so every RF row passes.
@@ -92,45 +88,43 @@ because lna_pd is not drawn. Schematic figures come from
        fault aimed at it.
      - Rows dac_inl and dac_dnl in signoff/lna.toml and dac_monotonic in
        signoff/lna_dac.toml, on the extracted DAC. The fault
-       tests/faults/dac_unit_size.patch patches the schematic and the layout script
-       alike (R4-1); the faults checks of both configurations catch it (dnl about 0.9
+       tests/faults/dac_unit_size.patch widens one unit of bit 2 in the schematic and
+       the layout script alike (R4-1); both faults checks catch it (DNL 0.89 to 0.93
        LSB). Covered.
    * - DR-7
      - medium
      - The noise budget did not add up and missed M1's source resistance.
      - Budget redone; the split is set from a .noise contribution table.
      - The sp bench prints the contribution table at 2.4 GHz for the picked code. On
-       the schematic at tt (code 4) Lg's loss gives 43% of the output noise, M1 42%,
-       M2 9%, R_damp 2.6%, R_bias 1.9% and Ls 1.0%. The extraction splits M1 into its
-       fingers, and there (code 8) Lg gives 45%, R_damp 2.2%, R_bias 2.0% and Ls
-       0.9%. NF is 1.61 dB at tt (target 3.0 dB) and 1.97 dB at ss_hot (target 3.8
-       dB). Covered.
+       the schematic at tt (code 7) M1 gives 47% of the output noise, Lg's loss 32%,
+       M2 7.2%, M1's estimated gate resistance 6.6%, R_damp 3.8%, Ld 1.4%, R_bias 1.2%
+       and Ls 0.8%. The extraction splits M1 into its fingers; there Lg gives 32%, the
+       gate resistance 6.5% and R_damp 3.8%. NF is 1.90 dB at tt (target 3.0 dB) and
+       2.44 dB at ss_hot (target 3.8 dB). Covered.
    * - DR-8
      - medium
      - A two-tone run at -30 dBm could fit the cubic term in compression.
      - A compression sweep first, three two-tone levels 5 dB apart well below P1dB,
        the slope checked, tones at 2.40 and 2.41 GHz.
      - The model bench runs a compression staircase of the whole amplifier first
-       (input P1dB -13.8 dBm at tt, at a fixed bias), then the schematic core's
-       two-tone at 2.40 and 2.41 GHz at -23.8, -28.8 and -33.8 dBm per tone, and
-       stops unless the IM3 slope is 3.0 plus or minus 0.3 (2.91 at tt, 2.88 to
-       3.02 at the other corners). It prints p1db_dbm, im3_slope and the three
-       levels. Row iip3 is met at tt: -2.3 dBm from the model, beside -3.5 dBm from
-       the amplifier's own two-tone (slope 3.01). tests/test_linearity.py covers
-       the measurement code. Covered.
+       (input P1dB -14.3 dBm at tt), then the schematic core's two-tone at -24.3,
+       -29.3 and -34.3 dBm per tone, and stops unless the IM3 slope is 3.0 plus or
+       minus 0.3 (2.99 at tt, 2.86 to 3.17 at the other corners). Row iip3 is met at
+       tt: -2.9 dBm from the model, beside -3.7 dBm from the amplifier's own two-tone
+       (slope 3.01). tests/test_linearity.py covers the measurement code. Covered.
    * - DR-9
      - low
      - A wake-up written with the default code lost the trim.
      - Separate CODE and CTRL registers; writing CTRL never changes CODE.
      - tests/test_ctrl.py toggles the enable ten times and checks CODE in Icarus. The
        tran bench powers down and wakes up once and measures the gain again: the two
-       readings agree within 0.005 dB at every corner. Covered.
+       readings agree within 0.006 dB at every corner. Covered.
    * - DR-10
      - low
      - The 48th harmonic of the 50 MHz clock falls on 2.4 GHz.
      - The tran bench stops the clock once ready is high, before the tone.
      - The tran bench stops the clock 50 ns before the first tone and 20 ns before
-       the second. At tt it reads 16.19 dB against 16.28 dB from sp, 0.09 dB apart
+       the second. At tt it reads 14.95 dB against 15.02 dB from sp, 0.07 dB apart
        (limit 0.3 dB). Covered by the tran run in CI; the comparison itself is read
        from the two figures, not gated.
    * - R2-1
@@ -141,131 +135,289 @@ because lna_pd is not drawn. Schematic figures come from
        stored target's error against its own code-8 reading at tt, and the project's
        row trim_target holds it within 0.1 dB.
      - Row trim_target, and the fault tests/faults/stale_trim_target.patch, which
-       leaves the target 0.3 dB off. The target is now the extracted typical S21,
-       16.28 dB. On the schematic the same row misses by 0.64 dB, because the
-       estimated loads were lighter than the extraction (see R4-5). The layout fault
-       tests/faults/core_drain_line.patch is caught by this row too. Covered.
+       leaves the target 0.3 dB off. The target is the extracted typical S21, 15.02 dB.
+       On the schematic the same row misses by 0.37 dB (R4-5). Covered.
    * - R3-1
      - medium
      - The trim barely trimmed: every lock corner read below typical at code 8, three
-       of four saturated at code 15, ss kept 0.45 dB of error, and the reach budget
-       missed by 0.45 dB.
-     - Three recorded attempts (doc/failures.rst). M1 is 240 um (0.0125 mA/um, near
-       weak inversion, where gm follows the current), Cex is 6 x 6 um so M1's own
-       capacitance is most of Ctot, the input's real part sits a little under 50 ohm,
-       and the output peaks near 2.1 GHz, below the carrier, where a MIM corner's
-       pull on the tank and on Cs nearly cancel. Inductors retuned after
-       extraction.
-     - Met on the extracted blocks. Lock corners pick codes 8, 12, 12 and 7 with at
-       most 0.05 dB of error (0.41 dB untrimmed). Code 15 at ss with cap high reads
-       0.33 dB above the target and code 0 at ff with cap low 1.12 dB below it.
-       Crossings: ss with cap low picks 11, ff with cap high 7 and ff hot at 1.71 V
-       7, with at most 0.03 dB of error (0.37 dB untrimmed). No other figure fell
-       below its budget: S21 at ss_hot is 15.69 dB (budget 11.5), NF 1.97 dB (3.8),
-       S11 -14.7 dB (-10), K 2.57 at ff_cold (1.2), power 6.14 mW at tt (6.5).
+       of four saturated at code 15, and the reach budget missed by 0.45 dB.
+     - Three recorded attempts (Design failures, Trim reach, three attempts): M1 near
+       weak inversion, M1's own capacitance most of Ctot, the input's real part a
+       little under 50 ohm. Since R5-1 the output is matched in the band and the DAC's
+       step is I_nom / 12 (R6-4).
+     - Met on the extracted blocks; see DR-1 and the trim tables.
    * - R3-2
      - medium
      - R_bias (10 kohm) gave 9.6% of the output noise at tt against 2% in the budget.
-     - R_bias is 40 kohm (res_high_po 0.69 x 86 um). Cin went back to 3.2 pF so that
-       the gate, which charges Cin through R_bias, still settles within the 1.28 us
-       wake-up.
-     - Met. R_bias gives 1.9% of the output noise at tt on the schematic and 2.0%
-       extracted (1.6% at ss_hot). The tran bench prints gate_at_ready_mv, the gate's
-       distance from its final value when ready rises: 0.22 mV at tt, 0.92 mV at
-       ss_hot, 0.75 mV at ss_cold, 0.04 mV at ff_cold.
+     - R_bias is 40 kohm (res_high_po 0.69 x 86 um); Cin is 3.2 pF so the gate still
+       settles within the 1.28 us wake-up.
+     - Met. R_bias gives 1.2% of the output noise at tt. The tran bench prints
+       gate_at_ready_mv: 0.25 mV at tt, 1.03 mV at ss_hot, 0.86 mV at ss_cold and
+       0.04 mV at ff_cold.
    * - R3-3
      - low
      - Back-to-back register writes gave we a fall and a rise at the same instant,
        and ngspice warned of non-increasing PWL points on every transient.
-     - The wave builder merges changes that fall at the same time (the later wins)
-       and refuses edges that overlap. The ngspice session treats the warning as an
-       error, so any bench that builds such a wave fails.
-     - tests/test_tran_waves.py (two writes in a row hold we high with strictly
-       increasing points, changes in either order, overlapping edges refused) and
-       tests/test_spice.py (a deck with a repeated PWL time fails to load). The tran
-       logs of the sign-off hold no warning at the four corners. Covered.
+     - The wave builder merges changes that fall at the same time and refuses edges
+       that overlap; the session treats the warning as an error.
+     - tests/test_tran_bench.py (two writes in a row hold we high, changes in either
+       order, overlapping edges refused) and tests/test_spice.py (a deck with a
+       repeated PWL time fails to load). Covered.
    * - R3-4
      - low
      - Power-down read 51.7 uA at tt, but 50 uA of it was the bench's reference
-       flowing through the pd switch, so the macro's own current was not shown.
-     - The benches meter the reference sink's current, and the tran bench prints
-       pd_own_current_ua, the supply current less the reference, 150 ns after
-       power-down.
-     - pd_own_current_ua is 0.60 uA at tt, 4.6 uA at ss_hot, 0.36 uA at ss_cold and
-       0.26 uA at ff_cold (pd_current_ua with the reference is 52 to 56 uA). The
-       datasheet's power-down section and table give both. Covered.
+       flowing through the pd switch.
+     - The tran bench prints pd_own_current_ua, the supply current less the
+       reference, 150 ns after power-down.
+     - pd_own_current_ua is 5.1 uA at tt, 6.9 uA at ss_hot, 4.4 uA at ss_cold and
+       5.8 uA at ff_cold. About 5 uA of it is the cascode bias divider, which stays on
+       (R5-1 repair); the datasheet says so. Covered.
    * - R3-5
      - low
      - The DAC's PMOS reference diode needs 1.36 V at ss_cold, so the SoC's reference
        sink keeps only 0.35 V at 1.71 V.
      - State the reference pin's compliance in the datasheet's pin table.
-     - make dac-compliance prints iref_v at code 15: the pin sits at 0.36 V at
-       ss_cold and 1.71 V, 0.50 V at ss_hot, 0.54 V at tt and 0.56 V at ff_cold, so
-       the SoC's sink must pull its 50 uA at 0.36 V. The datasheet's pin table
-       states it; the diode was not widened. Covered.
+     - make dac-compliance at code 15: iref sits at 0.36 V at ss_cold, 0.50 V at
+       ss_hot, 0.54 V at tt and 0.56 V at ff_cold; the datasheet's pin table states it.
+       Covered.
    * - R3-6
      - note
      - The greatest abs(delta) was 0.993 at 0.1 GHz at every corner.
      - None; watched on the extracted blocks.
-     - stability_delta on the extracted blocks: at most 0.9980 (ss_hot), at 0.1 GHz,
+     - stability_delta on the extracted blocks: at most 0.99796 (ss_hot), at 0.1 GHz,
        where Cin and Cs block both ports. Still below 1; no change made.
    * - R4-1
      - high
      - A fault planted only in a drawn block's schematic is judged against the
-       unpatched layout, so the dac rows stay clean and the faults check fails.
-     - The DAC fault patches xschem/lna_dac.sch and layout/lna_dac.tcl alike, and its
-       build remakes the netlists and the layout, so LVS still matches.
-     - The faults check of signoff/lna.toml (spec:dac_dnl) and of
-       signoff/lna_dac.toml (spec:dac_monotonic) with the DAC drawn. Covered.
+       unpatched layout.
+     - A fault in a drawn block patches the schematic and the layout script alike,
+       and its build remakes both.
+     - The faults checks of signoff/lna.toml and signoff/lna_dac.toml. Covered.
    * - R4-2
      - high
      - Model parameters from device probes read nothing on the extracted core.
      - Every model parameter comes from block runs through the ports.
-     - The model bench takes every parameter from port runs: the core's 6-port
-       admittance and drain noise, the bias chain's gate voltage and admittance,
-       the inductors' impedance, and gm3 from the core's two-tone read at its
-       ports. It runs on the extracted core at every corner in CI; rows model_s21
-       (0.09 to 0.13 dB) and iip3 are met. tests/test_model.py gives the
-       extraction a known admittance matrix and checks that it returns the
-       parameters. Covered.
+     - The model bench runs on the extracted blocks at every corner in CI; row
+       model_s21 reads 0.15 to 0.26 dB. tests/test_model.py checks the parameter
+       extraction on a known admittance matrix. Covered.
    * - R4-3
      - high
-     - The schematic mirror was 12.7% off its ratio at ss_hot and up to 15.8% at
-       ss_cold with M1 at 0.55 V, against the 15% row.
-     - M4, a cascode replica with its gate at vdd like M2's, holds M3's drain at
-       M1's. M4 is twice M2 / 10 so it stays near saturation where nbias sits just
-       above M1's drain (ff, cold).
-     - Row mirror_ratio (signoff/lna_mirror.toml, worst of codes 0, 8 and 15 with kit
-       devices of M1's and M2's size as the load). Schematic at code 15: 4.5% at
-       ss_cold and 3.9% at ss_hot, with M1 at 0.54 V. Extracted, worst over codes:
-       3.6% at tt, 6.7% at ss_hot, 6.6% at ss_cold and 6.2% at ff_cold, and at most
-       8.9% at the crossings (ff hot at 1.71 V). DAC headroom at ss_cold and 1.71 V
-       (make dac-compliance): at code 15 the DAC's output can rise to 1.33 V before
-       its current drops 1%, 0.46 V above M3's diode voltage (0.87 V); the least
-       margin is 0.41 V at ss_hot. Met.
+     - The schematic mirror was up to 15.8% off its ratio at ss_cold with M1 at
+       0.55 V, against the 15% row.
+     - A cascode replica M4 holds M3's drain near M1's. Since R5-1 (wider DAC step)
+       M2's and M4's gates sit on a 0.85 vdd bias from the mirror, so M4 saturates at
+       every code (Design failures, Mirror at code 0).
+     - Row mirror_ratio (worst of codes 0, 8 and 15, kit M1 finger by finger as its
+       load): extracted 7.5% at tt, 8.2% at ss_hot, 8.3% at ss_cold and 6.5% at
+       ff_cold, at most 8.0% at the crossings; schematic 4.5 to 6.8%. DAC headroom at
+       code 15 (make dac-compliance): the output can rise 0.47 V above M3's diode
+       voltage at tt, 0.37 V at ss_hot, 0.42 V at ss_cold and 0.56 V at ff_cold before
+       its current drops 1%. Met.
    * - R4-4
      - medium
-     - The model as listed left out Cin and the drain node's capacitance, and took
-       passives from drawn sizes.
-     - The model's equations include them, and every value comes from a block run at
-       the corner.
-     - Cin, the pads' and the drain node's capacitances are model parameters,
-       and each passive value comes from a block run at the corner. Row
-       model_s21 at the four corners: 0.12, 0.09, 0.10 and 0.13 dB (limit 0.5),
-       ff_cold included. The planted fault tests/faults/dac_code_bits_crossed.patch
-       moves it past the limit (0.74 dB at tt). Covered.
+     - The model as listed left out Cin and the drain node's capacitance.
+     - The model's equations include them; every value comes from a block run.
+     - Row model_s21 at the four corners: 0.18, 0.15, 0.16 and 0.26 dB (limit 0.5).
+       The planted fault tests/faults/dac_code_bits_crossed.patch moves it to 1.50 to
+       1.71 dB. Covered.
    * - R4-5
      - medium
-     - With the layout keys set, every row of signoff/lna.toml runs on the extracted
-       blocks, and a schematic run would lack the loads the drawn blocks no longer
-       carry.
-     - Each drawn block's estimated loads live in spice/loads/BLOCK.spice, which the
-       benches include only while that block runs as schematic (read from the
-       sign-off's cell headings); the wires between blocks stay in lna_analog.
-     - tests/test_bench_views.py. The README's table gives each figure extracted and,
-       beside it, from signoff sim --schematic. The estimates were light: the
-       schematic reads 0.64 dB more S21 at tt and code 8 than the extraction.
+     - With the layout keys set, every row runs on the extracted blocks, and a
+       schematic run would lack their loads.
+     - Each drawn block's estimated loads live in spice/loads/BLOCK.spice, included
+       only while that block runs as schematic.
+     - tests/test_bench_views.py. The core's estimate now holds the values of its
+       extraction (its gate-to-drain 12 fF has no port and is left out), and the
+       schematic reads 0.03 dB more S21 at tt after trim and 0.37 dB more at code 8.
        Covered.
+   * - R5-1
+     - high
+     - The output was matched below the band: S22 at 2.4 GHz -5.0 to -6.5 dB, S21
+       peaking at 2.0 to 2.1 GHz and falling 0.5 to 0.6 dB across the band.
+     - Output matched a little above the band (Ld 6.75 nH, R_damp 2.85 x 3.5 um,
+       Cs 19 x 19 um, Cp 14 x 14 um) and the input's resonance moved above the band
+       (Lg 8.25 nH), in three recorded attempts (Design failures, Output matched in
+       the band, three attempts).
+     - Rows s22_band_low, s22_band_high and s21_flatness at every corner, extracted:
+       S22 at most -13.5 dB at 2.400 GHz and -13.2 dB at 2.4835 GHz, flatness at most
+       0.23 dB (ss_cold). Printed rows rejection_1g9 and rejection_4g8: S21 at 1.9 GHz
+       is 2.4 to 3.9 dB and at 4.8 GHz 15.6 to 17.6 dB below S21 at 2.44 GHz. Met.
+   * - R5-2
+     - high
+     - M1's 2 um fingers contacted at one end gave about 3 ohm of gate resistance,
+       which no figure saw.
+     - M1 and M3 in fingers of 1 um; the rest, computed from the drawn fingers (poly
+       48.2 ohm/sq, one 145 ohm poly contact a finger, straps and lead), sits as
+       rgate_est, 1.7 ohm, on the gate net in lna_analog.
+     - The noise table lists r.xdut.rgate_est: 6.5% of the output noise at tt. The
+       model takes it into Lg's branch. Met.
+   * - R5-3
+     - high
+     - M2's columns carried up to 0.41 mA per via1 cut against the kit's 0.29 mA.
+     - Every via in M1's and M2's path sized for 5.0 mA (M1 carries about 4.4 mA at
+       ss_hot and code 15).
+     - The via table below. Met.
+   * - R5-4
+     - medium
+     - M3 and M1 were drawn with different rows, dummies and end columns, a 2 to 5%
+       ratio error that no netlist carries.
+     - M1 is ten rows of a 26-finger kit device whose end fingers are dummies, and M3
+       is one such row (R6-7).
+     - Row mirror_ratio; the two layout scripts place the same device and dummies. Met.
+   * - R5-5
+     - medium
+     - The core's only vss pin was 245 um from the source pin, and 0.1 nH of shared
+       return is a third of Ls.
+     - A vss pin beside the source pin, a vdd pin beside the drain pin, a vss pin
+       between the gate and drain pins.
+     - make ls-runs: with Ls 0.2 nH S11 reads -8.5 dB at tt and -8.9 dB at ss_hot,
+       with 0.4 nH -12.6 and -12.8 dB (0.3 nH: -10.2 and -10.5 dB); trimmed S21 moves by
+       at most 0.11 dB and NF by 0.07 dB. The pins are in the layout plot. Met.
+   * - R5-6
+     - high
+     - The layout fault was aimed at trim_target, which a designer would clear by
+       storing a new target.
+     - Aimed at a budget row on the core's drain wiring (20 fF drawn, at most 30 fF),
+       which the core bench reads from the extraction. The sign-off takes no fault on a
+       [[goal]] and no row on lna_core.wiring_fF, and the slip barely moves the band
+       rows once the output is matched above the band.
+     - The faults check of signoff/lna_core.toml: the slip reads 58.7 fF. Covered.
+   * - R5-7
+     - high
+     - The transient's tone gain and power had no known-answer test.
+     - Known-answer tests; the tone's amplitude is now a least-squares fit on the
+       simulator's own points (linear resampling read 0.10 dB low).
+     - tests/test_tran_bench.py: a sine of known amplitude on uneven steps, the same at
+       half amplitude (6.02 dB less), an offset and a harmonic, a known window mean, and
+       missing, garbled, reversed and out-of-record inputs that must fail. Covered.
+   * - R5-8
+     - medium
+     - The crossed-code-bits fault's comment said the trim still met its target, and
+       the model bench typed its own DAC wiring.
+     - The comment says trim_target fails at tt too. The model bench keeps its own
+       wiring and says why: it joins the blocks as the design intends, so a wiring
+       slip in lna_analog shows as a model-to-transistor difference.
+     - The faults check (model_s21 1.50 to 1.71 dB). Covered.
+   * - R5-9
+     - medium
+     - The model was compared with the transistors at 2.4 GHz only.
+     - Model across the band (a later part of the plan).
+     - Not built yet; on signoff/pending as model_band.
+   * - R5-10
+     - low
+     - Stale text in the failure notes, this table, the README and the datasheet.
+     - Each corrected.
+     - Reading of the corrected documents. Covered.
+   * - R5-11
+     - low
+     - CI came to 30 min 6 s with light jobs beside it.
+     - Benches added only where short; the transient keeps its 1 ns print step, which
+       its power window needs (a 10 ns step saved nothing, since the clock's edges set
+       the steps).
+     - The README's clean-clone CI time.
+   * - R5-12
+     - low
+     - M1's substrate ties were one ring 7 to 10 um from the middle fingers.
+     - A p-tap strip in every gap between M1's rows and two 4 um tie straps to the vss plane.
+     - The layout plot. Met.
+   * - R6-1
+     - high
+     - The macro's NF row would read a powered-down amplifier from its operating point.
+     - nodeset and a checked operating point in the macro's deck.
+     - A later part of the plan (the macro drawn as one); on signoff/pending as lna_macro.
+   * - R6-2
+     - high
+     - The kit's plain diodes pass an ESD diode of any size.
+     - Diodes sized by rule, the ESD models' series resistance, secondary diodes.
+     - A later part of the plan; on signoff/pending as lna_esd.
+   * - R6-3
+     - high
+     - The input alone tilts S21 down by 0.31 dB across the band, so a centred output
+       misses flatness at ss.
+     - The output is matched a little above the band and the input's resonance is moved
+       above it too, which halves the input's tilt (S11 -10 to -11 dB).
+     - Row s21_flatness: at most 0.23 dB extracted. Met.
+   * - R6-4
+     - medium
+     - With the output matched, gain follows R_damp, and ss with res and cap low
+       saturates at code 15.
+     - Reach checked at all four pairs; the DAC's step is I_nom / 12 (span 0.33 to
+       1.58 I_nom). I_nom / 24 gave -0.08 dB and I_nom / 16 +0.24 dB.
+     - The trim tables below, from the sign-off and make crossing-runs: code 15 reads
+       +1.37 and +0.55 dB at the ss pairs, code 0 -5.85 and -4.82 dB at the ff pairs.
+       Met.
+   * - R6-5
+     - medium
+     - Refitting gm3 to the amplifier's two-tone would make the IIP3 row hold by construction.
+     - gm3 stays from the schematic core's two-tone.
+     - A later part of the plan; on signoff/pending as model_band.
+   * - R6-6
+     - low
+     - A swapped ESD trigger is no silent slip.
+     - The ESD fault draws the trigger capacitor a hundred times too small.
+     - A later part of the plan; on signoff/pending as lna_esd.
+   * - R6-7
+     - low
+     - M3 as one row of M1 in four rows of 30 fingers makes the ratio 4.
+     - M1 is drawn in rows of M3's finger count (24), and M3 is one such row.
+     - Row mirror_ratio; ten rows in layout/lna_core.tcl, one in layout/lna_mirror.tcl. Met.
+
+Vias in M1's and M2's current path
+----------------------------------
+
+Cuts from the GDS of the drawn core, current shared evenly between fingers at
+5.0 mA. M1 and M2 carry about 4.4 mA at ss_hot and code 15, from the supply
+current of the extracted sp deck (4.88 mA) less the DAC's 0.48 mA and the
+reference. Limits are the kit's per-cut figures at 90 C (via1 0.29 mA, the others
+from the kit's standard-cell technology LEF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - via
+     - cuts
+     - mA per cut
+     - limit (mA)
+   * - mcon, M1's columns
+     - 2 a column
+     - 0.021
+     - 0.36
+   * - via1, M1's source columns to the source strap
+     - 1 a column, 130
+     - 0.042
+     - 0.29
+   * - via1, M1's drain columns to the drain strap
+     - 1 a column, 120
+     - 0.042
+     - 0.29
+   * - via2, source strap to metal3 at each row end
+     - 3 a row, 30
+     - 0.167
+     - 0.48
+   * - via3, metal3 to the metal4 source pin
+     - 32
+     - 0.156
+     - 0.48
+   * - mcon, M2's columns
+     - 5 a column
+     - 0.100
+     - 0.36
+   * - via1, cascode_source bus to M2's source columns
+     - 3 a column, 33
+     - 0.167
+     - 0.29
+   * - via1, M2's drain columns to the drain strap
+     - 3 a column, 30
+     - 0.167
+     - 0.29
+   * - via2, M2's drain strap to metal3
+     - 44
+     - 0.114
+     - 0.48
+   * - via3, metal3 to the metal4 drain pin
+     - 44
+     - 0.114
+     - 0.48
 
 Crossing runs
 -------------
@@ -279,164 +431,172 @@ ss_cold. All rows hold, and no block needed mending.
    :header-rows: 1
 
    * - figure
-     - ff, 85 C, 1.71 V, cap low
-     - ss, 27 C, 1.8 V, cap low
-     - ff, 27 C, 1.8 V, cap high
+     - ff, 85 C, 1.71 V, res and cap low
+     - ss, 27 C, 1.8 V, res and cap low
+     - ff, 27 C, 1.8 V, res and cap high
    * - S21 after trim (dB)
-     - 15.64
-     - 16.27
-     - 16.29
+     - 14.48
+     - 15.10
+     - 14.93
    * - NF (dB)
-     - 1.96
-     - 1.67
-     - 1.52
+     - 2.22
+     - 1.89
+     - 1.86
    * - S11 (dB)
-     - -14.9
-     - -16.5
-     - -14.1
+     - -9.4
+     - -10.7
+     - -10.0
+   * - S22 at 2.400 / 2.4835 GHz (dB)
+     - -13.1 / -17.3
+     - -12.9 / -17.0
+     - -15.0 / -14.2
+   * - S21 flatness (dB)
+     - 0.05
+     - 0.03
+     - 0.21
    * - least K / greatest \|Δ\|
-     - 3.06 / 0.9978
-     - 3.96 / 0.9976
-     - 2.66 / 0.9980
+     - 6.23 / 0.9977
+     - 7.82 / 0.9976
+     - 5.59 / 0.9980
    * - code picked, trimmed / untrimmed error (dB)
-     - 7, 0.03 / 0.15
-     - 11, 0.01 / 0.37
-     - 7, 0.01 / 0.13
+     - 9, 0.09 / 0.21
+     - 12, 0.08 / 0.92
+     - 6, 0.09 / 0.62
    * - tone gain (dB), power (mW)
-     - 15.55, 5.74
-     - 16.18, 6.59
-     - 16.17, 6.13
+     - 14.42, 6.20
+     - 15.04, 7.66
+     - 14.81, 5.28
    * - macro's own power-down current (uA)
-     - 1.41
-     - 0.36
-     - 2.16
+     - 6.1
+     - 5.9
+     - 5.7
    * - gate's distance from its final value at ready (mV)
      - 0.05
      - 0.03
-     - 0.87
+     - 0.95
    * - DAC INL / DNL (LSB)
-     - 0.0015 / 0.0005
-     - 0.0004 / 0.0002
-     - 0.0005 / 0.0003
+     - 0.0033 / 0.0009
+     - 0.0008 / 0.0003
+     - 0.0013 / 0.0004
    * - core alone, NF (dB)
-     - 1.89
-     - 1.74
-     - 1.48
+     - 2.26
+     - 2.04
+     - 1.76
    * - mirror ratio error (%)
-     - 8.9
-     - 8.7
+     - 8.0
      - 7.5
+     - 7.2
 
 Trim tables
 -----------
 
 S21 at 2.4 GHz at 27 C and 1.8 V for every code, in dB against the target
-(16.28 dB), with the blocks extracted. The first three come from the sign-off's
-sp runs (its ss_hot and ss_cold runs share the ss, cap high table, and ff_cold
-gives ff, cap low), the last two from ``make crossing-runs``.
+(15.02 dB), with the blocks extracted. The first three come from the sign-off's
+sp runs (its ss_hot and ss_cold runs share the ss, res and cap high table, and
+ff_cold gives ff, res and cap low), the last two from ``make crossing-runs``.
 
 .. list-table::
    :header-rows: 1
 
    * - code
      - tt
-     - ss, cap high
-     - ff, cap low
-     - ss, cap low
-     - ff, cap high
+     - ss, res and cap high
+     - ff, res and cap low
+     - ss, res and cap low
+     - ff, res and cap high
    * - 0
-     - -1.37
-     - -1.87
-     - -1.12
-     - -1.86
-     - -1.13
+     - -5.66
+     - -5.74
+     - -5.85
+     - -6.80
+     - -4.82
    * - 1
-     - -1.14
-     - -1.63
-     - -0.90
-     - -1.61
-     - -0.92
+     - -4.29
+     - -4.34
+     - -4.49
+     - -5.37
+     - -3.51
    * - 2
-     - -0.94
-     - -1.41
-     - -0.71
-     - -1.39
-     - -0.73
+     - -3.25
+     - -3.29
+     - -3.46
+     - -4.29
+     - -2.51
    * - 3
-     - -0.75
-     - -1.21
-     - -0.54
-     - -1.18
-     - -0.56
+     - -2.42
+     - -2.46
+     - -2.64
+     - -3.43
+     - -1.71
    * - 4
-     - -0.57
-     - -1.02
-     - -0.38
-     - -0.99
-     - -0.40
+     - -1.76
+     - -1.79
+     - -1.97
+     - -2.74
+     - -1.07
    * - 5
-     - -0.41
-     - -0.85
-     - -0.23
-     - -0.82
-     - -0.25
+     - -1.20
+     - -1.24
+     - -1.42
+     - -2.17
+     - -0.54
    * - 6
-     - -0.26
-     - -0.69
+     - -0.74
+     - -0.78
+     - -0.95
+     - -1.68
      - -0.09
-     - -0.66
-     - -0.12
    * - 7
-     - -0.13
+     - -0.34
+     - -0.38
      - -0.55
-     - +0.03
-     - -0.51
-     - +0.01
+     - -1.28
+     - +0.29
    * - 8
      - -0.00
-     - -0.41
-     - +0.15
-     - -0.37
-     - +0.13
-   * - 9
-     - +0.12
-     - -0.28
-     - +0.26
-     - -0.25
-     - +0.24
-   * - 10
-     - +0.23
-     - -0.16
-     - +0.36
-     - -0.13
-     - +0.34
-   * - 11
-     - +0.33
      - -0.05
-     - +0.45
-     - -0.01
-     - +0.43
-   * - 12
-     - +0.43
-     - +0.05
-     - +0.54
-     - +0.09
-     - +0.52
-   * - 13
-     - +0.52
-     - +0.15
+     - -0.21
+     - -0.92
      - +0.62
-     - +0.19
-     - +0.60
+   * - 9
+     - +0.30
+     - +0.25
+     - +0.09
+     - -0.62
+     - +0.91
+   * - 10
+     - +0.55
+     - +0.50
+     - +0.35
+     - -0.36
+     - +1.16
+   * - 11
+     - +0.78
+     - +0.72
+     - +0.58
+     - -0.13
+     - +1.37
+   * - 12
+     - +0.98
+     - +0.92
+     - +0.78
+     - +0.08
+     - +1.57
+   * - 13
+     - +1.16
+     - +1.09
+     - +0.96
+     - +0.25
+     - +1.74
    * - 14
-     - +0.61
-     - +0.24
-     - +0.70
-     - +0.28
-     - +0.68
+     - +1.32
+     - +1.24
+     - +1.12
+     - +0.41
+     - +1.89
    * - 15
-     - +0.69
-     - +0.33
-     - +0.77
-     - +0.37
-     - +0.76
+     - +1.46
+     - +1.37
+     - +1.27
+     - +0.55
+     - +2.03

@@ -25,7 +25,7 @@ from lagoon_gain import linearity, trim  # noqa: E402
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
 LIMITS_FILE = Path(__file__).resolve().parents[1] / "signoff" / "lna.limits.toml"
-SIGNOFF_SOURCE = "sign-off sp bench, core, mirror and DAC extracted, trimmed code"
+SIGNOFF_SOURCE = "sign-off sp bench, every analog block extracted, trimmed code"
 SIZE = (6.4, 4.8)
 DPI = 80
 
@@ -177,7 +177,7 @@ def trim_plot(runs, output):
     axis.set_ylabel("S21 at 2.4 GHz (dB)")
     axis.legend(fontsize=7)
     finish(figure, axis, "Trim table at 27 C and 1.8 V",
-           "sign-off sp bench, core, mirror and DAC extracted", output, "trim_table.png")
+           "sign-off sp bench, every analog block extracted", output, "trim_table.png")
 
 
 def intercept(points):
