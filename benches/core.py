@@ -24,11 +24,14 @@ xrbottom cascode 0 0 sky130_fd_pr__res_high_po W=0.35 L=323
 """
 
 
-def core_deck(corner):
+def core_loads(corner):
     try:
-        loads = rfbench.block_loads(corner, names=("lna_core",))
+        return rfbench.block_loads(corner, names=("lna_core",))
     except ValueError as error:
         sys.exit(f"core: {error}")
+
+
+def core_deck(corner, loads):
     files = [corner.header, corner.netlist, rfbench.ROOT / "spice/ind_q15.spice", loads]
     text = "lagoon-gain core bench\n" + "".join(f".include {path}\n" for path in files)
     text += f"""
@@ -74,7 +77,8 @@ def main():
     session = Session()
     try:
         rfbench.start(session)
-        session.load(core_deck(corner))
+        loads = core_loads(corner)
+        session.load(core_deck(corner, loads))
         session.command(f"option temp={corner.temp}")
         freqs, s = rfbench.s_parameters(session, 3, rfbench.FREQUENCY - 10e6, rfbench.FREQUENCY + 10e6)
         nf_db, contributions = rfbench.noise_figure(session)
@@ -88,7 +92,7 @@ def main():
         "nf_db": nf_db,
         "s21_db": rf.db20(rf.at_frequency(freqs, s["S_2_1"], rfbench.FREQUENCY)),
         "s11_db": rf.db20(rf.at_frequency(freqs, s["S_1_1"], rfbench.FREQUENCY)),
-        "drain_wiring_ff": drain_wiring_ff(corner, corner.folder / "block_loads.spice"),
+        "drain_wiring_ff": drain_wiring_ff(corner, loads),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
