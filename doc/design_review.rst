@@ -314,8 +314,8 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
      - Benches added only where short; the transient keeps its 1 ns print step, which
        its power window needs (a 10 ns step saved nothing, since the clock's edges set
        the steps).
-     - A clean clone's ``.ci/run`` with an empty HOME on 8 cores took 1259 s (21
-       minutes), lna.toml's rows 651 s and its four faults 481 s. Met.
+     - A clean clone's ``.ci/run`` with an empty HOME on 8 cores took 1209 s (20
+       minutes), lna.toml's rows 642 s and its four faults 435 s. Met.
    * - R5-12
      - low
      - M1's substrate ties were one ring 7 to 10 um from the middle fingers.
