@@ -47,8 +47,8 @@ cpadin rfin 0 100f
 cpadout rfout 0 100f
 
 * core with the same lumped inductors as lna_analog
-xcore rfin lg_in gate source drain rfout cascode vdd 0 lna_core
-xcore_loads rfin lg_in gate source drain rfout 0 lna_core_loads
+xcore rfin lg_in gate source drain rfout cascode cascode_source cascode_gate vdd 0 lna_core
+xcore_loads rfin lg_in gate source drain rfout cascode_source cascode_gate 0 lna_core_loads
 {lumped_inductors()}
 .end
 """

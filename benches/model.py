@@ -117,8 +117,8 @@ def core_deck(corner, core_netlist, loads, name):
         text += f"v{port} {port} 0 dc {dc[port]} ac {{ac_{port}}}\n"
     text += """vvdd vdd 0 {vsup}
 vcascode cascode 0 {vcas}
-xcore rfin lg_in gate source drain rfout cascode vdd 0 lna_core
-xcore_loads rfin lg_in gate source drain rfout 0 lna_core_loads
+xcore rfin lg_in gate source drain rfout cascode cascode_source cascode_gate vdd 0 lna_core
+xcore_loads rfin lg_in gate source drain rfout cascode_source cascode_gate 0 lna_core_loads
 
 * drain port current as a voltage, for .noise
 hsense sense 0 vdrain 1
@@ -144,8 +144,8 @@ vlg_in lg_in 0 {bias['vg']:.9g}
 vgate tone 0 {bias['vg']:.9g}
 vvdd vdd 0 {bias['vsup']:.9g}
 vcascode cascode 0 {bias['vcas']:.9g}
-xcore rfin lg_in gate source drain rfout cascode vdd 0 lna_core
-xcore_loads rfin lg_in gate source drain rfout 0 lna_core_loads
+xcore rfin lg_in gate source drain rfout cascode cascode_source cascode_gate vdd 0 lna_core
+xcore_loads rfin lg_in gate source drain rfout cascode_source cascode_gate 0 lna_core_loads
 """
     if loaded:
         inductors = inductor_lines()

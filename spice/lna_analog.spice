@@ -1,7 +1,7 @@
 * lagoon-gain analog top: core, bias chain, lumped inductors and estimated loads
 .subckt lna_analog rfin rfout vdd vss iref code0 code1 code2 code3 pd
 
-xcore rfin lg_in gate source drain rfout cascode vdd vss lna_core
+xcore rfin lg_in gate source drain rfout cascode cascode_source cascode_gate vdd vss lna_core
 xmirror nbias gate cascode vdd vss lna_mirror
 xdac iref nbias code0 code1 code2 code3 vdd vss lna_dac
 xpd pd iref nbias vdd vss lna_pd
@@ -20,7 +20,7 @@ rgate_est lg_gate gate 1.7
 
 * Estimated loads inside each drawn block, included by the benches only
 * while that block runs as schematic (spice/loads/)
-xcore_loads rfin lg_in gate source drain rfout vss lna_core_loads
+xcore_loads rfin lg_in gate source drain rfout cascode_source cascode_gate vss lna_core_loads
 xmirror_loads nbias gate vss lna_mirror_loads
 xdac_loads iref nbias vss lna_dac_loads
 

@@ -93,5 +93,7 @@ C {iopin.sym} -300 -140 0 0 {name=p4 lab=source}
 C {iopin.sym} -300 -120 0 0 {name=p5 lab=drain}
 C {iopin.sym} -300 -100 0 0 {name=p6 lab=rfout}
 C {iopin.sym} -300 -90 0 0 {name=p9 lab=cascode}
+C {iopin.sym} -300 -86 0 0 {name=p10 lab=cascode_source}
+C {iopin.sym} -300 -83 0 0 {name=p11 lab=cascode_gate}
 C {iopin.sym} -300 -80 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -60 0 0 {name=p8 lab=vss}

@@ -1,8 +1,7 @@
 * lna_core estimated loads, used only while the core runs as schematic.
 * Values from the capacitance-only extraction of the drawn core, rounded; the
-* kit's MIM model has no bottom-plate or fringe capacitance. The 12 fF from the
-* gate to M1's drain (cascode_source) has no port here and is left out.
-.subckt lna_core_loads rfin lg_in gate source drain rfout vss
+* kit's MIM model has no bottom-plate or fringe capacitance.
+.subckt lna_core_loads rfin lg_in gate source drain rfout cascode_source cascode_gate vss
 * Cin bottom plates and the rfin line, and the top plates' fringe to them
 cw_rfin rfin vss 32f
 cw_lg_in lg_in vss 5f
@@ -12,8 +11,14 @@ cw_gate gate vss 58f
 cw_gate_source gate source 22f
 * M1's source straps and pin line, Cex's bottom plate
 cw_source source vss 16f
-* drain line, R_damp's end and Cs's top plate fringe
-cw_drain drain vss 6f
+* M1's drain straps and the bus to M2, between the source and gate straps
+cw_cascode_source cascode_source source 70f
+cw_cascode_gate1 cascode_source gate 12f
+cw_cascode_drain cascode_source drain 9.5f
+cw_cascode_vss cascode_source vss 7.5f
+cw_cascode_cgate cascode_source cascode_gate 4f
+* drain line, M2's drain strap, R_damp's end and Cs's top plate fringe
+cw_drain drain vss 20f
 cw_cs drain rfout 33f
 * Cs's and Cp's bottom plates and the pin line
 cw_rfout rfout vss 29f
