@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 import rfbench
-from lagoon_gain import rf
+from lagoon_gain import rf, trim
 from lagoon_gain.spice import Session, SpiceError
 from lagoon_gain.trim import TYPICAL_S21_DB, TrimError
 
@@ -84,6 +84,9 @@ def measure(session, corner, code, folder=None):
     s21_db = rf.db20(s["S_2_1"])
     centre_db = rf.at_frequency(freqs, s21_db, BAND_CENTRE)
     band = {
+        "s11_band_low_db": rf.db20(rf.at_frequency(freqs, s["S_1_1"], BAND[0])),
+        "s11_band_centre_db": rf.db20(rf.at_frequency(freqs, s["S_1_1"], BAND_CENTRE)),
+        "s11_band_high_db": rf.db20(rf.at_frequency(freqs, s["S_1_1"], BAND[1])),
         "s22_band_low_db": rf.db20(rf.at_frequency(freqs, s["S_2_2"], BAND[0])),
         "s22_band_high_db": rf.db20(rf.at_frequency(freqs, s["S_2_2"], BAND[1])),
         "s21_flatness_db": rf.band_flatness(freqs, s21_db, *BAND),
@@ -162,6 +165,7 @@ def main():
     # the trim's reach at this process and passive corner
     figures["code15_margin_db"] = table[15] - TYPICAL_S21_DB
     figures["code0_margin_db"] = table[0] - TYPICAL_S21_DB
+    figures["reading_low_db"], figures["reading_high_db"] = trim.reading_range(table)
     if corner.typical:
         figures["target_error_db"] = abs(target_error)
     for name, value in untrimmed.items():

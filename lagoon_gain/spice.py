@@ -274,11 +274,12 @@ def noise_contributions(session, sources=(), plot=None):
     are squared here, unless "set sqrnoise" made them V^2/Hz already.
     Sources named in `sources` must be present.
 
-    Note that a resistor with noisy=0 has no vector, and neither has the
-    kit's sky130_fd_pr__res_high_po_0p35, which ngspice builds from
-    behavioural sources (the other fixed-width variants are written the same
-    way). The generic sky130_fd_pr__res_high_po with w and l is made of plain
-    resistors and does make noise.
+    Note that a resistor with noisy=0 has no vector. The kit's fixed-width
+    resistors (sky130_fd_pr__res_high_po_0p35 and its siblings) are
+    behavioural and silent under the plain libs.tech/ngspice models, but
+    under libs.tech/combined, which the sign-off loads, they wrap the generic
+    sky130_fd_pr__res_high_po and make noise, so R_bias and R_damp stand in
+    the table.
     """
     plot = plot or session.current_plot()
     names = session.vector_names(plot)

@@ -130,6 +130,20 @@ def pick_code(read_gain, target_db=TYPICAL_S21_DB):
     return TrimResult(low, above, False, 0.0, dict(readings))
 
 
+def reading_range(readings, target_db=TYPICAL_S21_DB):
+    """Lowest and highest reading of a full code table, each less the target.
+
+    The design keeps both inside the reading window, so that a part needing
+    an end code still gets a code.
+    """
+    codes = range(LOWEST_CODE, HIGHEST_CODE + 1)
+    missing = [code for code in codes if code not in readings]
+    if missing:
+        raise TrimError(f"the table has no reading for codes {missing}")
+    gains = [_finite_gain(code, readings[code]) for code in codes]
+    return min(gains) - target_db, max(gains) - target_db
+
+
 def _stdin_reader(stdin, stdout):
     def read_gain(code):
         stdout.write(f"read {code}\n")

@@ -24,6 +24,9 @@ xcore_loads rfin lg_in gate source drain rfout cascode_source cascode_gate vss l
 xmirror_loads nbias gate vss lna_mirror_loads
 xdac_loads iref nbias vss lna_dac_loads
 
+* The protection's load on rfin, an estimate until lna_esd is drawn
+cesd_est rfin vss 300f
+
 * Estimated wires between the blocks, which are not drawn together yet
 cw_gate gate vss 5f
 cw_nbias nbias vss 5f

@@ -267,3 +267,27 @@ def test_cli_errors(reply, message):
     assert errors.startswith("lagoon-trim: error: ")
     assert message in errors
     assert not any(line.startswith("code =") for line in output)
+
+
+def test_reading_range_of_a_rising_table():
+    readings = {code: 11.0 + 0.25 * code for code in range(16)}
+    assert trim.reading_range(readings, 13.0) == pytest.approx((-2.0, 1.75))
+
+
+def test_reading_range_takes_the_extremes_in_either_order():
+    rising = {code: 14.0 + 0.1 * code for code in range(16)}
+    rising[3], rising[11] = 10.5, 17.5
+    falling = {code: rising[15 - code] for code in range(16)}
+    assert trim.reading_range(rising, 15.0) == pytest.approx((-4.5, 2.5))
+    assert trim.reading_range(falling, 15.0) == pytest.approx((-4.5, 2.5))
+
+
+@pytest.mark.parametrize("broken", [
+    {code: 15.0 for code in range(15)},
+    {**{code: 15.0 for code in range(16)}, 7: None},
+    {**{code: 15.0 for code in range(16)}, 7: "15.2"},
+    {**{code: 15.0 for code in range(16)}, 7: math.nan},
+])
+def test_reading_range_refuses_a_missing_or_garbled_reading(broken):
+    with pytest.raises(TrimError):
+        trim.reading_range(broken, 15.0)
