@@ -15,7 +15,8 @@ xld vdd drain ind_q15 inductance=6.75n
 * M1's gate resistance, which the kit's model and a capacitance-only
 * extraction leave out: 240 drawn fingers of 1 um, each 48.2 ohm/sq poly
 * contacted at one end (154 ohm with its head) through one 145 ohm poly
-* contact, 1.29 ohm in parallel, and 0.38 ohm of straps, bar and lead
+* contact and one 9.3 ohm mcon, 1.29 ohm in parallel, and 0.38 ohm of
+* straps, bar and lead
 rgate_est lg_gate gate 1.7
 
 * Estimated loads inside each drawn block, included by the benches only
