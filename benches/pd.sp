@@ -15,7 +15,7 @@ Viref_pin iref iref_pin 0
 Vnbias_pin nbias nbias_pin 0
 
 * Next stage on iref: the SoC's 50 uA sink, the DAC's reference diode and,
-* on the same gate line, the DAC's sources at code 15 (19 units of 4 fingers)
+* on the same gate line, the DAC's sources at code 15 (31 units of 2 fingers)
 Iref_set vdd sink_gate 50u
 XMSINKD sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
@@ -23,7 +23,7 @@ XMSINK iref sink_gate 0 0 sky130_fd_pr__nfet_01v8 L=4 W=40 nf=4 ad='int((nf+1)/2
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XMREF iref iref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-XMDAC nbias iref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=456 nf=76 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMDAC nbias iref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=372 nf=62 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 Ciref iref 0 1p
 
