@@ -4,7 +4,7 @@
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 
-* Mirror input from the DAC at codes 0, 8 and 15 (4, 12 and 19 units of 25 uA)
+* Mirror input from the DAC at codes 0, 8 and 15 (16, 24 and 31 units of 12.5 uA)
 Iin vdd nbias 300u
 Xmirror nbias gate cascode vdd 0 lna_mirror
 
@@ -26,9 +26,9 @@ set num_threads=1
 let ratio_error = vector(3)
 let m1_vds = vector(3)
 let inputs = vector(3)
-let inputs[0] = 100u
+let inputs[0] = 200u
 let inputs[1] = 300u
-let inputs[2] = 475u
+let inputs[2] = 387.5u
 let index = 0
 while index < 3
   let current = inputs[index]
