@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BENCH ?= sp
 CORNER ?= tt
 
-.PHONY: all build netlists ctrl layout model model-sweep venv test bench signoff check decoupling-check ls-runs crossing-runs dac-compliance plots clean logic flow
+.PHONY: all build netlists ctrl layout model model-sweep venv test bench signoff check decoupling-check ls-runs crossing-runs dac-compliance core-views plots clean logic flow
 
 all: build
 
@@ -131,6 +131,15 @@ crossing-runs: venv build
 	$(call design_run,benches/crossings_lna_core.toml,core,$(CROSSINGS),,crossings_core)
 	$(call design_run,benches/crossings_lna_mirror.toml,mirror,$(CROSSINGS),,crossings_mirror)
 	$(call design_run,benches/crossings_lna_dac.toml,dac,$(CROSSINGS),,crossings_dac)
+
+# The core bench in both views at tt and ss_hot: the schematic's estimated
+# loads must stand for the extraction
+core-views: venv build
+	mkdir -p build/signoff
+	$(call design_run,signoff/lna_core.toml,core,tt$(comma)ss_hot,--schematic,core_schematic)
+	$(call design_run,signoff/lna_core.toml,core,tt$(comma)ss_hot,,core_extracted)
+	$(VENV)/bin/python scripts/view_gap.py core build/signoff/core_schematic.log build/signoff/core_extracted.log \
+	  --within s11_db=0.3 --within s21_db=0.1
 
 # datasheet plots from the sp runs of the last sign-off, and the drawn blocks
 # from their GDS with KLayout's Python module
