@@ -142,7 +142,9 @@ foreach layer {metal3 metal5} {
 set cin_hx [expr {$cin_size / 2.0 + 0.93}]
 set cex_hx [expr {$cex_size / 2.0 + 0.93}]
 set cin_right [expr {4.0 + 4 * $cin_hx + 1.2}]
-set cex_x [expr {$cin_right + 1.5 + $cex_hx}]
+set lane_left [expr {$cin_right + 1.2}]
+set lane_right [expr {$lane_left + 4.0}]
+set cex_x [expr {$lane_right + 1.2 + $cex_hx}]
 set ring_left [expr {$cex_x + $cex_hx + 0.5}]
 set ring_bottom [expr {$dec_top + 2.7}]
 set first_row [expr {$ring_bottom + 2.59}]
@@ -212,9 +214,12 @@ for {set r 0} {$r < $m1_rows} {incr r} {
     rect metal1 [expr {$m1_x + 5.855}] [expr {$y + 0.3}] [expr {$m1_x + 6.355}] [expr {$y + 0.89}]
     rect metal1 [expr {$m1_x - 6.355}] [expr {$y - 0.89}] [expr {$m1_x - 5.855}] [expr {$y - 0.3}]
 
-    # Tap strip to the next row, reaching the ring under the gate bar
+    # Tap strip to the next row, tied to the ring under the gate bar and, past
+    # the gate straps' ends, up to the vss strap
     if {$r < $m1_rows - 1} {
         local_tap_strip [expr {$ring_left + 0.5}] [expr {$y + 1.59}] [expr {$m1_x + 6.2}] [expr {$y + 1.93}]
+        rect mcon [expr {$m1_x + 6.01}] [expr {$y + 1.675}] [expr {$m1_x + 6.18}] [expr {$y + 1.845}]
+        via_stack [expr {$m1_x + 5.98}] [expr {$y + 1.45}] [expr {$m1_x + 6.48}] [expr {$y + 2.05}] 1 4
     }
 }
 
@@ -273,20 +278,26 @@ rect metal4 [expr {$cex_top_right - 1.0}] [expr {$cex_y - 1.2}] $bar_right [expr
 
 # Source: spine over the top of the ring to Cex's bottom plate, up to metal4
 # for the pin
-set source_left [expr {$m1_x + 2.5}]
-set source_right [expr {$m1_x + 6.0}]
+set source_left [expr {$m1_x + 2.0}]
+set source_right [expr {$m1_x + 5.5}]
 rect metal3 $cex_left [expr {$ring_top + 0.2}] $spine_right [expr {$ring_top + 2.2}]
 via_stack $source_left [expr {$ring_top + 0.2}] $source_right [expr {$ring_top + 2.2}] 3 4
 rect metal4 $source_left [expr {$ring_top + 0.2}] $source_right $top_edge
 
-# vss pins either side of the source pin, down to the ring on metal2
-set vss_pins [list [expr {$m1_x - 6.0}] [expr {$m1_x + 6.5}]]
-foreach left $vss_pins {
-    set right [expr {$left + 1.5}]
-    via_stack $left [expr {$ring_top - 0.9}] $right [expr {$ring_top - 0.1}] 1 2
-    rect metal2 $left [expr {$ring_top - 0.9}] $right $top_edge
-    via_stack $left [expr {$top_edge - 1.2}] $right $top_edge 2 4
-}
+# vss pins straight down to the array's vss plane, each on its own strap, so
+# that Ls returns clear of the ring. The right strap is metal4 over the source
+# spine, between the gate straps' ends and M2's drain, and the left one fills
+# the lane between Cin and Cex on metal3 to metal5. Pin to plane is about
+# 0.73 ohm and 32 pH on the right, 0.20 ohm and 26 pH on the left, and
+# 0.15 ohm and 17 pH with both in parallel.
+set strap_left [expr {$m1_x + 5.98}]
+set strap_right $spine_right
+rect metal4 $strap_left [expr {$dec_top + 0.5}] $strap_right $top_edge
+rect metal3 $strap_left [expr {$dec_top - 0.5}] $strap_right [expr {$first_row - 0.3}]
+rect via3 [expr {$strap_left + 0.05}] [expr {$dec_top + 0.55}] [expr {$strap_right - 0.05}] [expr {$first_row - 0.35}]
+via_stack $lane_left [expr {$dec_top + 0.5}] $lane_right $top_edge 3 4
+via_stack $lane_left [expr {$dec_top + 1.6}] $lane_right $top_edge 4 5
+rect metal3 $lane_left [expr {$dec_top - 0.5}] $lane_right [expr {$dec_top + 0.5}]
 
 # Drain: M2's drain strap straight up to the pin
 set drain_left [expr {$m2_x + 0.07}]
@@ -371,10 +382,6 @@ set cascode_right [expr {$cascode_left + 0.6}]
 rect metal4 $left $bottom $cascode_right [expr {$bottom + 1.0}]
 rect metal4 $cascode_left $bottom $cascode_right $top_edge
 
-# Inner nets named for probes
-net_label cascode_source metal2 [expr {($bus_left + $bus_right) / 2.0}] [expr {$first_row - 0.3}]
-net_label cascode_gate metal1 [expr {$m2_x + 1.43}] [expr {$ring_bottom + 1.6}]
-
 # Pins
 pin rfin metal4 1 0 [expr {$cin_y - 2.0}] 1.0 [expr {$cin_y + 2.0}]
 pin lg_in metal5 2 [expr {$lg_middle - 2.0}] $pin_bottom [expr {$lg_middle + 2.0}] $top_edge
@@ -383,11 +390,15 @@ pin source metal4 4 $source_left $pin_bottom $source_right $top_edge
 pin drain metal4 5 $drain_left $pin_bottom $drain_right $top_edge
 pin rfout metal4 6 [expr {$cp_top_left + 0.5}] $pin_bottom [expr {$cp_top_left + 4.0}] $top_edge
 pin cascode metal4 7 $cascode_left $pin_bottom $cascode_right $top_edge
-pin vdd metal5 8 $riser_left $pin_bottom $riser_right $top_edge
-pin vdd metal5 8 [expr {$dec_right - 20.0}] 0 $dec_right 2.0
-foreach left $vss_pins {
-    pin vss metal4 9 $left $pin_bottom [expr {$left + 1.5}] $top_edge
-}
-pin vss metal3 9 0 20.0 2.0 40.0
+
+# Probe pins on metal already drawn: the bus below M2, the cascode gate exit
+pin cascode_source metal2 8 [expr {$bus_right - 0.8}] [expr {$first_row + 0.5}] $bus_right [expr {$first_row + 1.5}]
+pin cascode_gate metal4 9 [expr {$ring_right + 0.3}] $cgate_bottom [expr {$ring_right + 1.5}] $cgate_top
+
+pin vdd metal5 10 $riser_left $pin_bottom $riser_right $top_edge
+pin vdd metal5 10 [expr {$dec_right - 20.0}] 0 $dec_right 2.0
+pin vss metal4 11 $strap_left $pin_bottom $strap_right $top_edge
+pin vss metal4 11 $lane_left $pin_bottom $lane_right $top_edge
+pin vss metal3 11 0 20.0 2.0 40.0
 
 finish_cell lna_core
