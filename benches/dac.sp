@@ -65,9 +65,10 @@ let inl = (current - current[0]) / lsb - vector(16)
 let dnl = (current[1,15] - current[0,14]) / lsb - 1
 let inl_lsb = vecmax(abs(inl))
 let dnl_lsb = vecmax(abs(dnl))
-* span against I_nom, 12 units of 25 uA
-let span_low = current[0] / 300u
-let span_high = current[15] / 300u
+* Span against the DAC's own code 8, so an error of the reference path common
+* to every code cancels
+let span_low = current[0] / current[8]
+let span_high = current[15] / current[8]
 print inl_lsb
 print dnl_lsb
 print span_low

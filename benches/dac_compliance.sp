@@ -18,10 +18,11 @@ Xbuf_code1 high 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 Xbuf_code2 high 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
 Xbuf_code3 high 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 
-* Output forced to a swept voltage, and M3's own diode voltage for comparison
+* Output forced to a swept voltage, and M3's own diode voltage at the code 15
+* current for comparison
 Xdac iref nbias code0 code1 code2 code3 vdd 0 lna_dac
 Vout nbias 0 0.5
-Iin3 vdd m3 475u
+Iin3 vdd m3 387.5u
 XM3 m3 m3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 

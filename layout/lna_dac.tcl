@@ -5,38 +5,41 @@ source [file join [file dirname [info script]] draw.tcl]
 begin_cell lna_dac
 
 # Unit row
-# Each slot is a unit MU<b>_<k> or half of MREF, W um in four fingers of L = 2.
+# Each slot is a unit MU<b>_<k> or a quarter of MREF, W um in two fingers of L = 2.
 # The order mirrors about MU0_0, so every bit and the reference are centred on it.
 set slots {}
 proc slot {name width} {
     lappend ::slots [list $name $width]
 }
-slot MU3_0  24
-slot MU2_0  24
-slot MU3_1  24
-slot MREF_0 24
-slot MU1_0  24
-slot MU3_2  24
-slot MU2_1  24
-slot MU3_3  24
-slot MU0_0  24
-slot MU3_4  24
-slot MU2_2  24
-slot MU3_5  24
-slot MU1_1  24
-slot MREF_1 24
-slot MU3_6  24
-slot MU2_3  24
-slot MU3_7  24
+slot MU3_0  12
+slot MREF_0 12
+slot MU3_1  12
+slot MU2_0  12
+slot MU1_0  12
+slot MU2_1  12
+slot MU3_2  12
+slot MREF_1 12
+slot MU3_3  12
+slot MU0_0  12
+slot MU3_4  12
+slot MREF_2 12
+slot MU3_5  12
+slot MU2_2  12
+slot MU1_1  12
+slot MU2_3  12
+slot MU3_6  12
+slot MREF_3 12
+slot MU3_7  12
 
 # Row with the dummies and the base halves at the ends: name, W, fingers
-set row [list [list MBASEA 48 8] [list MDUMMYL 12 2]]
+set base_fingers 16
+set row [list [list MBASEA 96 $base_fingers] [list MDUMMYL 12 2]]
 foreach item $slots {
-    lappend row [list {*}$item 4]
+    lappend row [list {*}$item 2]
 }
-lappend row [list MDUMMYR 12 2] [list MBASEB 48 8]
+lappend row [list MDUMMYR 12 2] [list MBASEB 96 $base_fingers]
 
-set switch_width 8
+set switch_width 4
 set base_switch_width 4
 set mdump_width 1
 set mdump_fingers 24
@@ -156,8 +159,8 @@ foreach item $row x $row_x {
                 rect metal1 [expr {$cx - 0.115}] [expr {$gate_y - 0.37}] [expr {$cx + 0.115}] $gate_y
             }
             MBASE* {
-                # base columns to the base line; the middle two feed a pair of MBASESW
-                if {$c == 3 || $c == 5} {
+                # base columns to the base line; the middle four feed a pair of MBASESW each
+                if {abs($c - $fingers / 2) < 4} {
                     rect metal1 [expr {$cx - 0.115}] [expr {$switch_top + 0.3}] [expr {$cx + 0.115}] [expr {$bottom + 0.05}]
                     switch_pair $cx $base_switch_width MBASESW_$base_switch MBASESW_[expr {$base_switch + 1}] \
                         $nbias_y $nbias_y $vss_y $vss_y
@@ -168,16 +171,14 @@ foreach item $row x $row_x {
                 via_at $cx $base_y 1 2
             }
             default {
-                rect metal1 [expr {$cx - 0.115}] [expr {$bottom - 0.5}] [expr {$cx + 0.115}] [expr {$bottom + 0.05}]
+                rect metal1 [expr {$cx - 0.115}] [expr {$switch_top + 0.3}] [expr {$cx + 0.115}] [expr {$bottom + 0.05}]
             }
         }
     }
 
-    # unit drains to their switch pair
+    # unit drain to its switch pair
     if {[regexp {^MU([0-9])_([0-9]+)$} $name -> bit k]} {
         lappend unit_x $x
-        rect metal1 [expr {[column_x $x 4 1] - 0.115}] [expr {$bottom - 0.5}] [expr {[column_x $x 4 3] + 0.115}] [expr {$bottom - 0.2}]
-        rect metal1 [expr {$x - 0.115}] [expr {$switch_top + 0.3}] [expr {$x + 0.115}] [expr {$bottom - 0.2}]
         net_label unit${bit}_$k metal1 $x [expr {$switch_top + 0.6}]
         switch_pair $x $switch_width MN${bit}_$k MD${bit}_$k $nbias_y $dump_y \
             [lindex $code_y [expr {2 * $bit}]] [lindex $code_y [expr {2 * $bit + 1}]]
@@ -187,9 +188,9 @@ foreach item $row x $row_x {
 # iref, base and nbias lines, and vdd on metal3 over the row
 set base_a [lindex $row_x 0]
 set base_b [lindex $row_x end]
-rect metal2 0 [expr {$gate_y - 0.25}] [expr {[column_x $base_b 8 8] - 0.5}] [expr {$gate_y + 0.25}]
-horizontal_line $base_y [expr {[column_x $base_a 8 1] - 0.3}] [expr {[column_x $base_b 8 7] + 0.3}]
-horizontal_line $nbias_y 0 [expr {[column_x $base_b 8 5] + 1.32}]
+rect metal2 0 [expr {$gate_y - 0.25}] [expr {[column_x $base_b $base_fingers $base_fingers] - 0.5}] [expr {$gate_y + 0.25}]
+horizontal_line $base_y [expr {[column_x $base_a $base_fingers 1] - 0.3}] [expr {[column_x $base_b $base_fingers [expr {$base_fingers - 1}]] + 0.3}]
+horizontal_line $nbias_y 0 [expr {[column_x $base_b $base_fingers [expr {$base_fingers / 2 + 3}]] + 1.32}]
 set first_unit [lindex $unit_x 0]
 rect metal3 $ring_left $row_bottom $ring_right $ring_top
 
@@ -246,7 +247,7 @@ rect nwell [expr {$ring_right + 0.1}] [expr {$vss_y + 2.7}] [expr {[lindex $driv
 tap_strip $ring_right $ntap_bottom [expr {[lindex $driver_x end] + 0.8}] [expr {$ntap_bottom + $tap}] n
 tap_strip $side_x [expr {$vss_y - 0.2}] $side_right [expr {$vss_y + 0.2}] p
 via_stack [expr {$side_x + 0.3}] [expr {$vss_y - 0.18}] [expr {$side_right - 0.6}] [expr {$vss_y + 0.18}] 1 2
-horizontal_line $vss_y [expr {[column_x $base_a 8 3] - 1.3}] $side_right
+horizontal_line $vss_y [expr {[column_x $base_a $base_fingers [expr {$base_fingers / 2 - 3}]] - 1.3}] $side_right
 
 for {set j 0} {$j < 8} {incr j} {
     set bit [expr {$j / 2}]
@@ -297,7 +298,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     net_label code${bit}_b metal2 [expr {$first_unit - 0.9}] [lindex $code_y [expr {2 * $bit}]]
     net_label code${bit}_buf metal2 [expr {$first_unit - 0.9}] [lindex $code_y [expr {2 * $bit + 1}]]
 }
-net_label base metal2 [expr {[column_x $base_a 8 1] - 0.1}] $base_y
+net_label base metal2 [expr {[column_x $base_a $base_fingers 1] - 0.1}] $base_y
 net_label dump metal2 [expr {$first_unit + 0.5}] $dump_y
 
 # Ports, in the schematic's order

@@ -39,7 +39,7 @@ def test_loads_follow_the_view(tmp_path):
     text = rfbench.block_loads(corner).read_text()
     assert "cw_rfin rfin vss 32f" in text
     assert ".subckt lna_mirror_loads nbias gate vss\n.ends" in text
-    assert "cw_nbias nbias vss 30f" in text
+    assert "cw_nbias nbias vss 63f" in text
 
 
 def test_missing_block_refused(tmp_path):
