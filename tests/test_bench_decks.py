@@ -30,7 +30,7 @@ def test_mirror_ratio_known_answer(tmp_path):
     assert child.returncode == 0, child.stdout + child.stderr
     # With the gate held, M1 carries one current for every input: each error is
     # |I1 / (10 Iin) - 1|, so the three must agree on I1
-    inputs = {"error_code0_pct": 100e-6, "error_code8_pct": 300e-6, "error_code15_pct": 475e-6}
+    inputs = {"error_code0_pct": 200e-6, "error_code8_pct": 300e-6, "error_code15_pct": 387.5e-6}
     currents = []
     for name, current in inputs.items():
         error = figures[name] / 100
