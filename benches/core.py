@@ -68,7 +68,8 @@ def drain_wiring_ff(corner, loads):
 
 
 def lumped_inductors():
-    lines = [*rfbench.lumped_inductors().values(), rfbench.gate_resistor()[0]]
+    inductors = rfbench.lumped_inductors()
+    lines = [inductors["lg"], inductors["ld"], *rfbench.source_path(), rfbench.gate_resistor()[0]]
     return "\n".join(lines).replace(" vss ", " 0 ")
 
 

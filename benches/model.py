@@ -92,7 +92,7 @@ iprobe 0 gate dc 0 ac 1
 
 
 def inductor_deck(corner):
-    """Each lumped inductor alone, Lg with M1's estimated gate resistance in series as in lna_analog."""
+    """Each lumped inductor alone, with M1's estimated gate resistance under Lg and source path under Ls as in lna_analog."""
     text = "lagoon-gain lumped inductors block run\n"
     text += f".include {rfbench.ROOT / 'spice/ind_q15.spice'}\n"
     for name, rest in inductor_lines().items():
@@ -100,6 +100,9 @@ def inductor_deck(corner):
         if name == "lg":
             end = "lg_gate"
             text += f"rgate_est lg_gate 0 {rfbench.gate_resistor()[1]:.9g}\n"
+        if name == "ls":
+            end = "ls_return"
+            text += "\n".join(line.replace(" vss", " 0") for line in rfbench.source_path()[1:]) + "\n"
         text += f"v{name} t{name} 0 dc 0 ac 1\nx{name} t{name} {end} {' '.join(rest)}\n"
     text += ".end\n"
     path = corner.folder / "inductor_block.sp"
@@ -150,7 +153,8 @@ xcore_loads rfin lg_in gate source drain rfout cascode_source cascode_gate 0 lna
     if loaded:
         inductors = inductor_lines()
         text += f".include {rfbench.ROOT / 'spice/ind_q15.spice'}\n"
-        text += f"xls source 0 {' '.join(inductors['ls'])}\nxld vdd drain {' '.join(inductors['ld'])}\n"
+        text += "\n".join(line.replace(" vss", " 0") for line in rfbench.source_path()) + "\n"
+        text += f"xld vdd drain {' '.join(inductors['ld'])}\n"
         text += "rload rfout 0 50\ncpadout rfout 0 100f\n"
     else:
         text += f"vsource source 0 {bias['vs']:.9g}\nvdrain drain 0 {bias['vd']:.9g}\nvrfout rfout 0 0\n"
@@ -306,7 +310,7 @@ def model_parameters(y, noise_psd, temp, bias_admittance, inductors):
         raise SpiceError(f"core reads gm {drain_gm.real:g} S and channel noise {channel:g} A^2/Hz")
     parameters = {
         "c_in": -entry("rfin", "lg_in").imag / OMEGA,
-        "c_rfin": row("rfin").imag / OMEGA,
+        "c_rfin": row("rfin").imag / OMEGA + rfbench.protection_load()[1],
         "c_lg_in": row("lg_in").imag / OMEGA,
         "l_g": inductors["lg"][0], "r_g": inductors["lg"][1],
         "l_s": inductors["ls"][0], "r_s": inductors["ls"][1],

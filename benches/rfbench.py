@@ -175,6 +175,30 @@ def lumped_inductors():
     return lines
 
 
+def analog_lines(names):
+    """Lines of lna_analog by their element names, each exactly once."""
+    lines = {line.split()[0]: line for line in (ROOT / "spice/lna_analog.spice").read_text().splitlines()
+             if line.split()[:1] and line.split()[0] in names}
+    if sorted(lines) != sorted(names):
+        sys.exit(f"bench: lna_analog.spice does not hold exactly one each of {', '.join(names)}")
+    return [lines[name] for name in names]
+
+
+def source_path():
+    """Ls with M1's estimated source path under it, from the core's source pin to vss."""
+    return analog_lines(("xls", "lsource_est", "rsource_est"))
+
+
+def protection_load():
+    """The cesd_est line of lna_analog (the protection's estimated load on rfin) and its value in farad."""
+    line = analog_lines(("cesd_est",))[0]
+    words = line.split()
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)f", words[3]) if len(words) == 4 else None
+    if not match:
+        sys.exit(f"bench: cannot read the value of {line!r} in fF")
+    return line, float(match.group(1)) * 1e-15
+
+
 def gate_resistor():
     """The rgate_est line of lna_analog (M1's estimated gate resistance) and its value in ohm."""
     lines = [line for line in (ROOT / "spice/lna_analog.spice").read_text().splitlines()

@@ -7,10 +7,18 @@ xdac iref nbias code0 code1 code2 code3 vdd vss lna_dac
 xpd pd iref nbias vdd vss lna_pd
 
 * off-chip of the drawn core
-xlg lg_in lg_gate ind_q15 inductance=8.25n
-xls source vss ind_q15 inductance=0.3n
+xlg lg_in lg_gate ind_q15 inductance=9.4n
+xls source ls_return ind_q15 inductance=0.4n
 * Ld with the output match is matched best a little above the band
-xld vdd drain ind_q15 inductance=6.75n
+xld vdd drain ind_q15 inductance=6.55n
+
+* M1's source path to the vss plane, which the extraction leaves out: three
+* 185 ohm contacts and two mcons on each of 130 source columns (0.61 ohm),
+* the rows' metal2 straps and via2 (0.27 ohm), the metal3 spine to the pin
+* (0.33 ohm), and the two vss pins' straps down to the plane (0.17 ohm and
+* 18 pH at 2.4 GHz, with 9 pH of the spine)
+lsource_est ls_return source_return 27p
+rsource_est source_return vss 1.4
 
 * M1's gate resistance, which the kit's model and a capacitance-only
 * extraction leave out: 240 drawn fingers of 1 um, each 48.2 ohm/sq poly
