@@ -40,7 +40,7 @@ XM3 replica nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=24 ad='int((nf+1)/2
 Cnbias nbias 0 2p
 XR_bias gate nbias 0 sky130_fd_pr__res_high_po W=0.69 L=86
 XM1 cascode_source gate source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 mult=240 m=240 ad=0.165 as=0.165
-+ pd=1.33 ps=1.33 nrd=0 nrs=0 sa=0 sb=0 sd=0
++ pd=1.33 ps=1.33 nrd='0.14 / W' nrs='0.14 / W' sa=0 sb=0 sd=0
 XM2 drain cascode cascode_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=20 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 Rls source 0 0.3

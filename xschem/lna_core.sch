@@ -56,12 +56,12 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=rfin}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=source}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=240 ad=0.165 pd=1.33 as=0.165 ps=1.33 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=240 ad=0.165 pd=1.33 as=0.165 ps=1.33 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=cascode_source}
 C {lab_pin.sym} 580 0 0 1 {name=l6 lab=gate}
 C {lab_pin.sym} 620 30 0 0 {name=l7 lab=source}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M2 L=0.15 W=2 nf=1 mult=20 ad=0.33 pd=2.33 as=0.36 ps=2.56 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M2 L=0.15 W=2 nf=1 mult=20 ad=0.33 pd=2.33 as=0.36 ps=2.56 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l9 lab=drain}
 C {lab_pin.sym} 940 0 0 1 {name=l10 lab=cascode_gate}
 C {lab_pin.sym} 980 30 0 0 {name=l11 lab=cascode_source}

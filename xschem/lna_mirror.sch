@@ -9,7 +9,7 @@ C {opin.sym} -400 -70 0 0 {name=p2 lab=gate}
 C {opin.sym} -400 -55 0 0 {name=p5 lab=cascode}
 C {iopin.sym} -400 -40 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -10 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=M3 L=0.15 W=1 nf=1 mult=24 ad=0.165 pd=1.33 as=0.165 ps=1.33 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=M3 L=0.15 W=1 nf=1 mult=24 ad=0.165 pd=1.33 as=0.165 ps=1.33 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 50 0 1 {name=l1 lab=replica}
 C {lab_pin.sym} -20 80 0 0 {name=l2 lab=nbias}
 C {lab_pin.sym} 20 110 0 1 {name=l3 lab=vss}
