@@ -377,3 +377,86 @@ for any row, and the sign-off takes no fault on a wiring budget in a [[goal]].
 Fix: the core bench reads the capacitors on the drain from the extracted netlist,
 and a row in the core's configuration holds them to 30 fF (20 fF drawn). The slip
 reads 58.7 fF.
+
+The entries below come from matching the input for the protection's load,
+taking the DAC's span back to the specification and mending the core's ground
+return. Figures are from ``signoff sim`` on the extracted blocks at the lock
+corners, with the crossings from benches/crossings_lna.toml.
+
+Source return through the tap ring
+----------------------------------
+The vss pins beside the source pin reached the vss plane only through the 1 um
+metal1 tap ring, which joins metal3 at two ties 37 um below: about 3 ohm and
+25 pH in series with Ls, carrying M1's RF current. Added by hand under Ls on
+the core bench, it cost 1.05 dB of S21 and 0.23 dB of NF at tt. The extraction
+is capacitance only, so no row saw it.
+
+Fix: the right vss pin drops on a 2.8 um metal4 strap over the source spine,
+and the left one, moved between Cin and Cex, on a 4 um lane of metal3 to
+metal5. Computed from the drawn shapes the two straps are 0.17 ohm and 18 pH at
+2.4 GHz in parallel. Working out that path also brought out the rest of M1's
+source path, which no view carried either: three 185 ohm contacts on each of
+130 source columns (0.61 ohm), the rows' metal2 straps and via2 (0.27 ohm) and
+the metal3 spine (0.33 ohm). lna_analog carries all of it under Ls as
+rsource_est (1.4 ohm) and lsource_est (27 pH), and the noise table lists the
+resistor. It costs about 0.5 dB of S21 and 0.1 dB of NF at tt against a bare
+source.
+
+Input matched for the protection's load, two attempts
+-----------------------------------------------------
+With 300 fF more at rfin, the protection's estimate, the input whose real part
+sat under 50 ohm (Ls 0.3 nH) read S11 -8.9 dB at tt and -7.7 dB at the fast,
+85 C, 1.71 V crossing with res and cap low. The new rows ask for S11 at most -10
+dB at 2.400, 2.44 and 2.4835 GHz at every corner, with S22 and flatness still
+held. Figures are the worst over the lock corners, then over the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - S11 (dB)
+     - S22 (dB)
+     - flatness (dB)
+     - NF (dB)
+   * - 1: Ls 0.4 nH with the source path's 1.4 ohm and 27 pH, Lg 9.0 nH, Ld 6.6 nH
+     - -12.2 (ff_cold, 2.400 GHz); -11.2 at the crossing
+     - -12.1; -11.7
+     - 0.16; 0.15
+     - 2.67 (ss_hot)
+   * - 2: as 1 with Lg 9.4 nH and Ld 6.55 nH
+     - -14.6 (ff_cold, 2.400 GHz); -13.3 at the crossing
+     - -11.8; -11.3
+     - 0.23; 0.22
+     - 2.64 (ss_hot)
+
+Attempt 1 met every row, but its input resonated near 2.55 GHz, above the band,
+so S11 at the band's low edge kept the least margin and the fast, hot crossing
+read -11.2 dB there. Attempt 2 brings the resonance into the band (S11 -14.9,
+-16.3 and -16.8 dB at the three frequencies at tt). The input's own tilt then
+grows, and a slightly smaller Ld lets the output rise across the band by as
+much, so flatness stays at 0.23 dB at ss_cold. A larger Lg (9.5 nH) centres S11
+better still but leaves flatness at 0.26 dB, and 6.5 nH of Ld to pay for it
+takes S22 to -11.0 dB at ss with res and cap low.
+
+Views apart by 0.22 dB of S21
+-----------------------------
+With the cascode node's loads in the estimate, the schematic core read S11 within
+0.03 dB of the extraction but S21 0.22 dB below it (14.90 against 15.12 dB at
+tt), and with no loads at all the bare devices differed by as much. The
+schematic wrote M1, M2 and M3 with the symbol's 0.29 / W squares of diffusion at
+drain and source and M2 as one W=40 instance, while the extraction writes every
+finger as its own device with the kit's default of 0.14 / W. The extraction's
+93 um2 of source junction (a dummy device at each row end) moved S21 by only
+0.025 dB.
+
+Fix: the schematic writes M1, M2 and M3 finger by finger with the kit's 0.14 / W,
+as the extraction does. ``make core-views`` now reads the views 0.004 dB apart
+in S21 and 0.07 dB in S11 at tt, 0.012 and 0.08 dB at ss_hot.
+
+DAC span back to the specification
+----------------------------------
+The DAC's step of I_nom / 12 (codes 0.33 to 1.58 of I_nom) bought reach that no
+row needed, and put codes 0 and 1 outside the trim's reading window at tt. With
+the step back at I_nom / 24 (0.67 to 1.29), ss with res and cap low saturates at
+code 15 with 0.12 dB left against the 1.0 dB of trim_hold, and every code of
+every lock corner reads within -1.9 and +0.8 dB of the target.
