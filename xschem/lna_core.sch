@@ -11,24 +11,26 @@ through R_bias, past the 1.28 us wake-up.
 Bottom plate on rfin, the 50 ohm side.} -80 -300 0 0 0.2 0.2 {}
 T {Cex 6 x 6 um = 0.08 pF across gate and source.
 With M1's own 0.37 pF the MIM is a fifth of Ctot, so the
-cap corners hardly tune the input. Lg 8.5 nH resonates it
-a little above the band, which halves the input's own
-downward tilt of S21 across 2.400 to 2.4835 GHz.
-Ls 0.3 nH puts Re(Zin) = gm Ls / Ctot a little under 50 ohm,
-where S21 follows gm more steeply (S11 near -11 dB at tt).
+cap corners hardly tune the input. Ls 0.4 nH with the
+source path's 1.4 ohm brings Re(Zin) to about 50 ohm,
+and Lg 9.4 nH resonates the input in the band with the
+protection's 300 fF and the pad on rfin (S11 -15 to
+-17 dB across the band at tt, extracted).
 Bottom plate on the source, the low-impedance side.} 220 -300 0 0 0.2 0.2 {}
 T {M1: 240 um in 240 fingers of 1 um, L 0.15.
 0.0125 mA/um at 3 mA, near weak inversion, so gm follows
 the trim current (gm ~ I^0.6) instead of saturating, and
 Vgs near 0.75 V leaves the DAC stack headroom at 1.71 V.
 1 um fingers, contacted at one end, bring the gate
-resistance to about 1 ohm; drawn as ten rows of 24,
+resistance to 1.7 ohm; drawn as ten rows of 24,
 each a copy of M3's row. Written finger by finger
-(mult 240, each finger's share of the shared diffusion),
-as the layout extracts: the kit scales a corner's threshold
-shift by the instance's width, so one W=240 instance would
-part from M3 at ss and ff.} 520 -300 0 0 0.2 0.2 {}
-T {M2: 40 um in 20 fingers, L 0.15.
+(mult 240, each finger's share of the shared diffusion,
+the kit's 0.14 / W diffusion squares), as the layout
+extracts: the kit scales a corner's threshold shift by
+the instance's width, so one W=240 instance would part
+from M3 at ss and ff.} 520 -300 0 0 0.2 0.2 {}
+T {M2: 40 um in 20 fingers of 2 um, L 0.15, written
+finger by finger as the layout extracts.
 Narrow enough that its drain adds little to the tank,
 wide enough that Vgs2 keeps 0.5 to 0.8 V across M1,
 ample for M1 near weak inversion.} 880 -300 0 0 0.2 0.2 {}
@@ -37,7 +39,7 @@ T {Cascode gate: 1 kohm from the mirror's cascode bias
 stays an AC ground and the bias line's pick-up is
 filtered. M1 keeps 0.3 to 0.75 V across it.} 1240 -300 0 0 0.2 0.2 {}
 T {R_damp 2.85 x 3.5 um, about 0.43 kohm across Ld.
-With Ld 7 nH (Q 15) it is three quarters of the drain's
+With Ld 6.55 nH (Q 15) it is three quarters of the drain's
 real part, which the output match brings to 50 ohm
 with a loaded Q near 2, so the MIM corners move the
 output by tenths of a dB, not dB.} 1600 -300 0 0 0.2 0.2 {}
