@@ -175,10 +175,14 @@ def lumped_inductors():
     return lines
 
 
-def analog_lines(names):
-    """Lines of lna_analog by their element names, each exactly once."""
-    lines = {line.split()[0]: line for line in (ROOT / "spice/lna_analog.spice").read_text().splitlines()
-             if line.split()[:1] and line.split()[0] in names}
+def analog_lines(names, text=None):
+    """Lines of lna_analog (or of the text given) by their element names, each exactly once."""
+    if text is None:
+        text = (ROOT / "spice/lna_analog.spice").read_text()
+    found = [line for line in text.splitlines() if line.split()[:1] and line.split()[0] in names]
+    lines = {line.split()[0]: line for line in found}
+    if len(found) != len(lines):
+        sys.exit(f"bench: lna_analog.spice repeats one of {', '.join(names)}")
     if sorted(lines) != sorted(names):
         sys.exit(f"bench: lna_analog.spice does not hold exactly one each of {', '.join(names)}")
     return [lines[name] for name in names]
@@ -189,9 +193,9 @@ def source_path():
     return analog_lines(("xls", "lsource_est", "rsource_est"))
 
 
-def protection_load():
+def protection_load(text=None):
     """The cesd_est line of lna_analog (the protection's estimated load on rfin) and its value in farad."""
-    line = analog_lines(("cesd_est",))[0]
+    line = analog_lines(("cesd_est",), text)[0]
     words = line.split()
     match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)f", words[3]) if len(words) == 4 else None
     if not match:

@@ -37,7 +37,7 @@ def test_loads_follow_the_view(tmp_path):
     netlist.write_text(CELLS + "* lna_dac\n.subckt lna_dac iref nbias code0 code1 code2 code3 vdd vss\n.ends\n")
     corner = rfbench.Corner("tt", "tt", 27, 1.8, "", tmp_path / "header.spice", netlist, tmp_path)
     text = rfbench.block_loads(corner).read_text()
-    assert "cw_rfin rfin vss 32f" in text
+    assert "cw_rfin rfin vss 33f" in text
     assert ".subckt lna_mirror_loads nbias gate vss\n.ends" in text
     assert "cw_nbias nbias vss 63f" in text
 
@@ -48,3 +48,24 @@ def test_missing_block_refused(tmp_path):
     corner = rfbench.Corner("tt", "tt", 27, 1.8, "", tmp_path / "header.spice", netlist, tmp_path)
     with pytest.raises(ValueError, match="lna_dac is not in"):
         rfbench.block_loads(corner)
+
+
+def test_protection_load_known_answer():
+    line, farad = rfbench.protection_load("xcore a b lna_core\ncesd_est rfin vss 300f\n")
+    assert line == "cesd_est rfin vss 300f"
+    assert farad == pytest.approx(300e-15)
+    assert rfbench.protection_load()[1] > 0
+
+
+@pytest.mark.parametrize("text", ["", "cesd_est rfin vss 0.3p\n", "cesd_est rfin vss\n",
+                                  "cesd_est rfin vss 300f\ncesd_est rfin vss 150f\n"])
+def test_protection_load_missing_or_garbled(text):
+    with pytest.raises(SystemExit):
+        rfbench.protection_load(text)
+
+
+def test_source_path_runs_from_the_source_pin_to_vss():
+    lines = rfbench.source_path()
+    assert [line.split()[0] for line in lines] == ["xls", "lsource_est", "rsource_est"]
+    assert lines[0].split()[1] == "source" and lines[-1].split()[2] == "vss"
+    assert lines[0].split()[2] == lines[1].split()[1] and lines[1].split()[2] == lines[2].split()[1]
