@@ -310,7 +310,7 @@ def model_parameters(y, noise_psd, temp, bias_admittance, inductors):
         raise SpiceError(f"core reads gm {drain_gm.real:g} S and channel noise {channel:g} A^2/Hz")
     parameters = {
         "c_in": -entry("rfin", "lg_in").imag / OMEGA,
-        "c_rfin": row("rfin").imag / OMEGA + rfbench.protection_load()[1],
+        "c_rfin": row("rfin").imag / OMEGA,
         "c_lg_in": row("lg_in").imag / OMEGA,
         "l_g": inductors["lg"][0], "r_g": inductors["lg"][1],
         "l_s": inductors["ls"][0], "r_s": inductors["ls"][1],
@@ -507,6 +507,8 @@ def main():
         y = y_matrix(session)
         noise_psd = drain_noise(session)
         parameters = model_parameters(y, noise_psd, corner.temp, bias_admittance, inductors)
+        # the protection's estimated load sits on rfin outside the core
+        parameters["c_rfin"] += rfbench.protection_load()[1]
 
         # compression of the transistors, then the cubic term from the schematic core
         outputs, gate_per_volt = staircase(session, corner, code)
