@@ -15,8 +15,8 @@ module lna_analog_model (
 
     // Gate bias at codes 0 and 15 from an operating point of lna_analog at tt, 27 C and 1.8 V;
     // the codes in between are taken on the straight line.
-    localparam real GateCode0 = 0.740;
-    localparam real GateCode15 = 0.870;
+    localparam real GateCode0 = 0.790;
+    localparam real GateCode15 = 0.849;
 
     real     start_volts = 0.0;
     real     target_volts = 0.0;
@@ -25,22 +25,22 @@ module lna_analog_model (
     // S21 at 2.4 GHz (dB), the tt sp-bench trim table of the extracted blocks
     function automatic real table_gain_db(input logic [3:0] value);
         case (value)
-            4'd0:  return 9.36;
-            4'd1:  return 10.73;
-            4'd2:  return 11.77;
-            4'd3:  return 12.60;
-            4'd4:  return 13.26;
-            4'd5:  return 13.82;
-            4'd6:  return 14.28;
-            4'd7:  return 14.68;
-            4'd8:  return 15.02;
-            4'd9:  return 15.32;
-            4'd10: return 15.57;
-            4'd11: return 15.80;
-            4'd12: return 16.00;
-            4'd13: return 16.18;
-            4'd14: return 16.34;
-            4'd15: return 16.48;
+            4'd0:  return 12.46;
+            4'd1:  return 12.73;
+            4'd2:  return 12.97;
+            4'd3:  return 13.18;
+            4'd4:  return 13.39;
+            4'd5:  return 13.57;
+            4'd6:  return 13.74;
+            4'd7:  return 13.90;
+            4'd8:  return 14.05;
+            4'd9:  return 14.19;
+            4'd10: return 14.32;
+            4'd11: return 14.44;
+            4'd12: return 14.55;
+            4'd13: return 14.66;
+            4'd14: return 14.76;
+            4'd15: return 14.85;
             default: return PowerDownGainDb;
         endcase
     endfunction
