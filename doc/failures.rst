@@ -310,7 +310,7 @@ match by about 10% between cap high and cap low, so S22 at the band's low edge
 failed at ff_cold while the input's own downward tilt (the drain's short-circuit
 current falls as 1/f) left ss at 0.29 dB of flatness. Attempt 2 put the input's
 resonance a little above the band as well (Lg 8.5 nH), which halves the input's
-tilt for about 4 dB of S11 (-15.5 to -11 dB at tt), and lowered R_damp so that
+tilt (0.18 dB) for about 1.6 dB of S11, and lowered R_damp so that
 the output's loaded Q is near 2. S22 and flatness then held, but the res and cap
 low corner costs 1 dB of gain at ss (0.43 dB from R_damp, 0.19 dB from the MIM
 and 0.4 dB from the process) and the old step of I_nom / 24 could not reach it.
