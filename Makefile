@@ -113,12 +113,12 @@ dac-compliance: venv build
 	mkdir -p build/signoff
 	$(call design_run,signoff/lna_dac.toml,compliance,tt$(comma)ss_hot$(comma)ss_cold$(comma)ff_cold,,compliance)
 
-# sp with Ls at 0.2 and 0.4 nH beside the design's 0.3 nH, at tt and ss_hot:
+# sp with Ls at 0.3 and 0.5 nH beside the design's 0.4 nH, at tt and ss_hot:
 # what a shared return in the source's ground would do to the match
 ls-runs: venv build
 	mkdir -p build/signoff
-	$(call design_run,signoff/lna.toml,sp,tt$(comma)ss_hot,-D source_inductance=0.2n,ls_0p2)
-	$(call design_run,signoff/lna.toml,sp,tt$(comma)ss_hot,-D source_inductance=0.4n,ls_0p4)
+	$(call design_run,signoff/lna.toml,sp,tt$(comma)ss_hot,-D source_inductance=0.3n,ls_0p3)
+	$(call design_run,signoff/lna.toml,sp,tt$(comma)ss_hot,-D source_inductance=0.5n,ls_0p5)
 
 # Every bench, the blocks' own included, at the crossings the specification's
 # ranges allow beyond the sign-off's corners (fast and hot at low supply,
