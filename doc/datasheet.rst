@@ -6,36 +6,38 @@ input device M1 (nfet_01v8, 240 um in 240 fingers of 1 um) sits under a cascode
 M2 whose gate is held at 0.85 vdd through 1 kohm and 1.6 pF. At 3 mA M1 runs near
 weak inversion (0.0125 mA/um), so its gm follows the bias current and the trim
 can move the gain. Lg and Ls match the input together with Cex, a 0.08 pF MIM
-capacitor across M1's gate and source; the input's real part sits a little
-under 50 ohm and its resonance a little above the band. Ld with R_damp across it
-loads the drain, and a series Cs with a shunt Cp match the output to 50 ohm with
-a loaded Q near 2, best a little above the band. The input alone tilts S21 down
-across the band, because the drain's short-circuit current falls as 1/f, and the
-output rises against it, so S21 stays within 0.23 dB across 2.400 to 2.4835 GHz
-at every corner. Lg, Ls and Ld are lumped models with a Q of 15 outside the core.
+capacitor across M1's gate and source. Ls (0.4 nH) with M1's source path brings
+the input's real part to about 50 ohm, and Lg (9.4 nH) resonates the input in
+the band with 300 fF on rfin, the estimated load of the ESD protection that will
+sit there, beside the 100 fF pad. Ld with R_damp across it loads the drain, and
+a series Cs with a shunt Cp match the output to 50 ohm with a loaded Q near 2,
+best a little above the band. The input alone tilts S21 down across the band,
+because the drain's short-circuit current falls as 1/f, and the output rises
+against it, so S21 stays flat across 2.400 to 2.4835 GHz. Lg, Ls and Ld are
+lumped models with a Q of 15 outside the core.
 
 The bias comes from a replica M3 (M1 / 10, one row of M1's drawn fingers) under a
 cascode replica M4 whose gate shares M2's bias, so M3's drain follows M1's. The
 cascode bias, 0.85 vdd, comes from a divider of 20 equal res_high_po segments in
 the mirror (5 uA). A 40 kohm res_high_po resistor carries the bias into M1's
-gate. The trim DAC feeds the mirror with 25 uA units (four 6 um fingers of the
-reference's 6.25 uA each): a base of 100 uA and code units on top, so
-I(code) = I_nom (1/3 + code / 12), where I_nom = 300 uA is the reference at which
-M1 carries 3.0 mA. Code 0 gives 0.33 I_nom, code 8 gives I_nom and code 15 gives
-1.58 I_nom. That span is wider than the specification's "about 0.7 to 1.3"
-because, with the output matched, the low resistor and MIM corner costs about 1
-dB of gain at ss, and code 15 must still reach the target there. Unused DAC units
-go to a dump load that copies M3, so the DAC draws the same current at every
-code. A power-down switch pulls the DAC's PMOS gate line to vdd and nbias to vss.
+gate. The trim DAC feeds the mirror with 12.5 uA units (two 6 um fingers of the
+reference's 6.25 uA each): a base of 200 uA and code units on top, so
+I(code) = I_nom (2/3 + code / 24), where I_nom = 300 uA is the reference at which
+M1 carries 3.0 mA. Code 0 gives 0.67 I_nom, code 8 gives I_nom and code 15 gives
+1.29 I_nom, the specification's span of about 0.7 to 1.3. Unused DAC units go to
+a dump load that copies M3, so the DAC draws the same current at every code. A
+power-down switch pulls the DAC's PMOS gate line to vdd and nbias to vss.
 
 The core, the mirror, the DAC and the power-down switch are drawn in Magic.
 Unless another run is named, every figure in this datasheet comes from ``signoff
 run signoff/lna.toml`` of this revision, with those four blocks extracted
-(capacitance only), M1's gate resistance added as a 1.7 ohm estimate computed
-from the drawn fingers, and lna_ctrl synthesised to kit cells. Figures marked
-"model" come from the Verilog-A model (model/lna.va) that the model bench builds
-from block runs at the same corner. The README's table gives the schematic
-figure beside each extracted one.
+(capacitance only), and lna_ctrl synthesised to kit cells. Three estimates
+computed from the drawn shapes stand in lna_analog for what a capacitance-only
+extraction cannot see: M1's gate resistance (1.7 ohm), M1's source path to the
+vss plane under Ls (1.4 ohm and 27 pH), and the protection's 300 fF on rfin.
+Figures marked "model" come from the Verilog-A model (model/lna.va) that the
+model bench builds from block runs at the same corner. The README's table gives
+the schematic figure beside each extracted one.
 
 Ports
 -----
