@@ -425,8 +425,11 @@ Crossing runs
 
 Every bench, the blocks' own included, ran once outside CI at the crossings the
 specification's ranges allow beyond the sign-off's corners (``make
-crossing-runs``, extracted blocks). Slow and cold is the sign-off's own corner
-ss_cold. All rows hold, and no block needed mending.
+crossing-runs``, extracted blocks, with the protection's 300 fF on rfin). Slow
+and cold is the sign-off's own corner ss_cold. All rows hold, the S11 rows
+across the band among them, and no block needed mending. At ss with res and cap
+low the trim saturates at code 15 and leaves 0.12 dB against the 1.0 dB of
+trim_hold.
 
 .. list-table::
    :header-rows: 1
@@ -436,65 +439,75 @@ ss_cold. All rows hold, and no block needed mending.
      - ss, 27 C, 1.8 V, res and cap low
      - ff, 27 C, 1.8 V, res and cap high
    * - S21 after trim (dB)
-     - 14.48
-     - 15.10
-     - 14.93
+     - 13.51
+     - 13.93
+     - 14.04
    * - NF (dB)
-     - 2.22
-     - 1.89
-     - 1.86
-   * - S11 (dB)
-     - -9.4
-     - -10.7
-     - -10.0
+     - 2.43
+     - 2.10
+     - 2.05
+   * - S11 at 2.400 / 2.44 / 2.4835 GHz (dB)
+     - -13.3 / -14.9 / -16.2
+     - -14.9 / -17.0 / -18.9
+     - -14.7 / -15.3 / -14.9
    * - S22 at 2.400 / 2.4835 GHz (dB)
-     - -13.1 / -17.3
-     - -12.9 / -17.0
-     - -15.0 / -14.2
+     - -11.5 / -14.8
+     - -11.3 / -14.6
+     - -14.4 / -14.4
    * - S21 flatness (dB)
+     - 0.06
      - 0.05
-     - 0.03
-     - 0.21
+     - 0.22
    * - least K / greatest \|Δ\|
-     - 6.23 / 0.9977
-     - 7.82 / 0.9976
-     - 5.59 / 0.9980
+     - 7.44 / 0.9977
+     - 9.42 / 0.9975
+     - 6.72 / 0.9979
    * - code picked, trimmed / untrimmed error (dB)
-     - 9, 0.09 / 0.21
-     - 12, 0.08 / 0.92
-     - 6, 0.09 / 0.62
+     - 10, 0.02 / 0.25
+     - 15, saturated, 0.12 / 0.94
+     - 4, 0.01 / 0.64
    * - tone gain (dB), power (mW)
-     - 14.42, 6.20
-     - 15.04, 7.66
-     - 14.81, 5.28
+     - 13.44, 5.77
+     - 13.87, 6.92
+     - 13.93, 4.92
    * - macro's own power-down current (uA)
-     - 6.1
-     - 5.9
-     - 5.7
+     - 6.0
+     - 5.8
+     - 5.6
    * - gate's distance from its final value at ready (mV)
      - 0.05
      - 0.03
-     - 0.95
+     - 0.90
    * - DAC INL / DNL (LSB)
-     - 0.0033 / 0.0009
-     - 0.0008 / 0.0003
-     - 0.0013 / 0.0004
+     - 0.0017 / 0.0006
+     - 0.0004 / 0.0002
+     - 0.0007 / 0.0003
+   * - DAC codes 0 and 15 over code 8
+     - 0.667 / 1.291
+     - 0.667 / 1.292
+     - 0.667 / 1.292
    * - core alone, NF (dB)
-     - 2.26
-     - 2.04
-     - 1.76
+     - 2.31
+     - 2.08
+     - 1.86
    * - mirror ratio error (%)
-     - 8.0
-     - 7.5
-     - 7.2
+     - 5.2
+     - 4.9
+     - 4.3
 
 Trim tables
 -----------
 
 S21 at 2.4 GHz at 27 C and 1.8 V for every code, in dB against the target
-(15.02 dB), with the blocks extracted. The first three come from the sign-off's
+(14.05 dB), with the blocks extracted. The first three come from the sign-off's
 sp runs (its ss_hot and ss_cold runs share the ss, res and cap high table, and
 ff_cold gives ff, res and cap low), the last two from ``make crossing-runs``.
+The DAC's step is I_nom / 24, so the whole span moves S21 by 2.4 dB at tt, 0.26
+dB a code at the bottom and 0.09 dB at the top. Every reading lies inside the
+trim's window of -4 to +3 dB. Code 15 reads 0.79 dB above the target at ss with
+res and cap high and 0.12 dB below it at ss with res and cap low, which
+saturates; code 0 reads 1.83 and 0.89 dB below it at ff with res and cap low and
+high. The reach is recorded here, not budgeted.
 
 .. list-table::
    :header-rows: 1
@@ -506,98 +519,98 @@ ff_cold gives ff, res and cap low), the last two from ``make crossing-runs``.
      - ss, res and cap low
      - ff, res and cap high
    * - 0
-     - -5.66
-     - -5.74
-     - -5.85
-     - -6.80
-     - -4.82
+     - -1.59
+     - -1.59
+     - -1.83
+     - -2.58
+     - -0.89
    * - 1
-     - -4.29
-     - -4.34
-     - -4.49
-     - -5.37
-     - -3.51
+     - -1.32
+     - -1.33
+     - -1.57
+     - -2.31
+     - -0.64
    * - 2
-     - -3.25
-     - -3.29
-     - -3.46
-     - -4.29
-     - -2.51
+     - -1.08
+     - -1.09
+     - -1.33
+     - -2.06
+     - -0.41
    * - 3
-     - -2.42
-     - -2.46
-     - -2.64
-     - -3.43
-     - -1.71
+     - -0.87
+     - -0.87
+     - -1.11
+     - -1.83
+     - -0.20
    * - 4
-     - -1.76
-     - -1.79
-     - -1.97
-     - -2.74
-     - -1.07
+     - -0.66
+     - -0.67
+     - -0.91
+     - -1.62
+     - -0.01
    * - 5
-     - -1.20
-     - -1.24
-     - -1.42
-     - -2.17
-     - -0.54
+     - -0.48
+     - -0.48
+     - -0.73
+     - -1.43
+     - +0.17
    * - 6
-     - -0.74
-     - -0.78
-     - -0.95
-     - -1.68
-     - -0.09
+     - -0.31
+     - -0.31
+     - -0.56
+     - -1.25
+     - +0.34
    * - 7
-     - -0.34
-     - -0.38
-     - -0.55
-     - -1.28
-     - +0.29
+     - -0.15
+     - -0.15
+     - -0.40
+     - -1.09
+     - +0.49
    * - 8
+     - +0.00
      - -0.00
-     - -0.05
-     - -0.21
-     - -0.92
-     - +0.62
+     - -0.25
+     - -0.94
+     - +0.63
    * - 9
-     - +0.30
-     - +0.25
-     - +0.09
-     - -0.62
-     - +0.91
+     - +0.14
+     - +0.13
+     - -0.11
+     - -0.80
+     - +0.77
    * - 10
-     - +0.55
-     - +0.50
-     - +0.35
-     - -0.36
-     - +1.16
+     - +0.27
+     - +0.26
+     - +0.02
+     - -0.66
+     - +0.89
    * - 11
-     - +0.78
-     - +0.72
-     - +0.58
-     - -0.13
-     - +1.37
+     - +0.39
+     - +0.38
+     - +0.14
+     - -0.54
+     - +1.01
    * - 12
-     - +0.98
-     - +0.92
-     - +0.78
-     - +0.08
-     - +1.57
-   * - 13
-     - +1.16
-     - +1.09
-     - +0.96
+     - +0.50
+     - +0.49
      - +0.25
-     - +1.74
-   * - 14
-     - +1.32
-     - +1.24
+     - -0.42
      - +1.12
-     - +0.41
-     - +1.89
+   * - 13
+     - +0.61
+     - +0.60
+     - +0.36
+     - -0.32
+     - +1.22
+   * - 14
+     - +0.71
+     - +0.69
+     - +0.46
+     - -0.21
+     - +1.31
    * - 15
-     - +1.46
-     - +1.37
-     - +1.27
+     - +0.80
+     - +0.79
      - +0.55
-     - +2.03
+     - -0.12
+     - +1.40
