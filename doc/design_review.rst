@@ -362,6 +362,100 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
      - M3 as one row of M1 in four rows of 30 fingers makes the ratio 4.
      - M1 is drawn in rows of M3's finger count (24), and M3 is one such row.
      - Row mirror_ratio; ten rows in layout/lna_core.tcl, one in layout/lna_mirror.tcl. Met.
+   * - R7-1
+     - high
+     - The input's real part sat under 50 ohm (Ls 0.3 nH), so 300 fF more at rfin
+       for the coming ESD diodes took S11 to -8.9 dB at tt and -7.7 dB at the fast,
+       85 C, 1.71 V crossing with res and cap low.
+     - lna_analog carries 300 fF on rfin (cesd_est) until lna_esd is drawn. Ls 0.4
+       nH with M1's source path (R7-4) brings the real part to about 50 ohm, Lg 9.4 nH
+       puts the resonance in the band and Ld 6.55 nH lets the output rise against the
+       input's tilt, in two recorded attempts (Design failures, Input matched for the
+       protection's load).
+     - Rows s11_band_low, s11_band_centre and s11_band_high (at most -10 dB at 2.400,
+       2.44 and 2.4835 GHz) at every corner, extracted: at worst -14.6 dB (ff_cold,
+       2.400 GHz). make crossing-runs: at worst -13.3 dB (the fast, hot crossing,
+       2.400 GHz). S22, flatness and every locked row still hold. Met.
+   * - R7-2
+     - high
+     - The DAC's step of I_nom / 12 spanned 0.33 to 1.58 of I_nom, against the
+       specification's "about 0.7 to 1.3", and no row needed it; codes 0 and 1 read
+       outside the trim's window.
+     - The step is I_nom / 24 again (units of two 6 um fingers, a base of 32), so
+       I(code) = I_nom (2/3 + code / 24), redrawn in layout/lna_dac.tcl. The mirror's
+       cascode divider stays: it costs 5 uA, holds M2 and M4 saturated at every code
+       with 0.3 to 0.75 V across M1, and feeds M2's gate a filtered copy of vdd,
+       while dropping it would mean redrawing the mirror and the core's cascode line
+       for no row. The trim target is the extracted typical again, 14.05 dB.
+     - Rows dac_span_low and dac_span_high: codes 0 and 15 read 0.667 and 1.292 of
+       code 8 at every corner and crossing. Rows trim_reading_low and
+       trim_reading_high hold the 16-code table inside -4 to +3 dB of the target
+       (-1.83 to +0.80 dB at the lock corners, -2.58 to +1.40 dB with the crossings).
+       The reach at the four process and passive pairs is in the trim tables below:
+       ss with res and cap low saturates at code 15 and leaves 0.12 dB against
+       trim_hold's 1.0 dB. Met.
+   * - R7-3
+     - medium
+     - The schematic's estimated loads left out the cascode node and 14 fF of the
+       drain, and 0.25 dB of S21 between the views was unexplained.
+     - lna_core brings cascode_source and cascode_gate out as pins, and the loads
+       file holds their extracted values. The rest of the gap was the devices, not
+       the junction: the schematic wrote the symbol's 0.29 / W diffusion squares and
+       M2 as one instance, the extraction the kit's 0.14 / W finger by finger
+       (Design failures, Views apart by 0.22 dB of S21). The schematic now writes
+       them as the extraction does.
+     - ``make core-views`` (core bench, both views, tt and ss_hot): S21 0.004 and
+       0.012 dB apart, S11 0.07 and 0.08 dB, against 0.1 and 0.3 dB. Met, by a
+       recorded run.
+   * - R7-4
+     - medium
+     - The source-side vss pins reached the vss plane through the tap ring, about 3
+       ohm and 25 pH under Ls, which a capacitance-only extraction cannot see.
+     - Each of those vss pins drops to the plane on its own strap (metal4 over the
+       source spine, and a metal3 to metal5 lane between Cin and Cex). Computed from
+       the drawn shapes the two are 0.17 ohm and 18 pH in parallel at 2.4 GHz. With
+       M1's own source path (contacts, straps and spine, 1.2 ohm) they stand under
+       Ls in lna_analog as rsource_est, 1.4 ohm, and lsource_est, 27 pH.
+     - The noise table lists r.xdut.rsource_est (3.4% of the output noise at tt).
+       The core and model benches take the same lines from lna_analog. Met.
+   * - R7-5
+     - medium
+     - pd_hold could not see MOFFN: without it nbias floated at about 97 mV and M1's
+       off current still read 0.00066 uA. lna_pd.toml had no fault, and its corners
+       were a hand copy of the lock's.
+     - Row pd_nbias_low (nbias at most 1 mV in power-down), the planted fault
+       tests/faults/pd_moffn_dropped.patch (MOFFN dropped from the schematic and the
+       layout script), and tests/test_pd_corners.py holding lna_pd.toml's corners
+       equal to signoff/lna.limits.toml's.
+     - The faults check of signoff/lna_pd.toml: the clean block reads under
+       0.0001 mV, the fault 30 to 247 mV. Covered.
+   * - R7-6
+     - low
+     - The p-tap strips between M1's rows were tied at their left end only, some
+       560 ohm end to end.
+     - Each strip is also tied at its right end, past the gate straps, up to the vss
+       strap; a metal1 strap has no room between the gate straps. The farthest
+       point is now about 140 ohm from a tie.
+     - The layout plot. Met.
+   * - R7-7
+     - low
+     - Stale text in the core's schematic notes, the gate resistance comment, a
+       failure note, the drain line fault and the noise comment in the SPICE
+       session code.
+     - Each corrected, and every figure this revision moves.
+     - Reading of the corrected files. Covered.
+   * - R8-1
+     - high
+     - At the specification's span the reference path's common error (1.5% at tt,
+       3.4% at ss_cold) would take span_low against I_nom out of its window.
+     - The dac bench divides codes 0 and 15 by its own code-8 current.
+     - Rows dac_span_low and dac_span_high at every corner (above). Met.
+   * - R8-2 to R8-5
+     - high to medium
+     - The receive mixer's noise definition, Lm's resistance in its bias, its
+       two-tone record length and its LO row.
+     - Fixed in the plan.
+     - A later part of the plan; on signoff/pending as mixer.
 
 Vias in M1's and M2's current path
 ----------------------------------
