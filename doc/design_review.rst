@@ -416,7 +416,7 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
        the drawn shapes the two are 0.17 ohm and 18 pH in parallel at 2.4 GHz. With
        M1's own source path (contacts, straps and spine, 1.2 ohm) they stand under
        Ls in lna_analog as rsource_est, 1.4 ohm, and lsource_est, 27 pH.
-     - The noise table lists r.xdut.rsource_est (3.4% of the output noise at tt).
+     - The noise table lists r.xdut.rsource_est (3.2% of the output noise at tt).
        The core and model benches take the same lines from lna_analog. Met.
    * - R7-5
      - medium
