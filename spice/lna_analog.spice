@@ -16,7 +16,9 @@ xld vdd drain ind_q15 inductance=6.55n
 * 185 ohm contacts and two mcons on each of 130 source columns (0.61 ohm),
 * the rows' metal2 straps and via2 (0.27 ohm), the metal3 spine to the pin
 * (0.33 ohm), and the two vss pins' straps down to the plane (0.17 ohm and
-* 18 pH at 2.4 GHz, with 9 pH of the spine)
+* 18 pH at 2.4 GHz, with 9 pH of the spine). M3's row drops as much on its
+* own contacts and straps, which no view carries, so here M1 runs about 4%
+* under its mirrored current, on the safe side for gain and noise.
 lsource_est ls_return source_return 27p
 rsource_est source_return vss 1.4
 
