@@ -129,71 +129,85 @@ passives low).
      - from
    * - S21 at 2.4 GHz (dB)
      - at least 10
-     - 15.02
-     - 14.23
-     - 15.96
-     - 15.94
+     - 14.05
+     - 13.38
+     - 14.92
+     - 14.81
      - ext, sp bench
    * - NF at 2.4 GHz, 290 K source (dB)
      - at most 4.5 (3.5 at tt, stretch)
-     - 1.90
-     - 2.44
-     - 1.47
-     - 1.34
+     - 2.09
+     - 2.64
+     - 1.64
+     - 1.51
      - ext, sp bench
    * - S11 at 2.4 GHz (dB)
      - at most -8
-     - -10.2
-     - -10.5
-     - -11.3
-     - -10.3
+     - -14.9
+     - -15.6
+     - -17.0
+     - -14.6
+     - ext, sp bench
+   * - S11 at 2.44 GHz (dB)
+     - at most -10
+     - -16.3
+     - -16.3
+     - -17.5
+     - -16.4
+     - ext, sp bench
+   * - S11 at 2.4835 GHz (dB)
+     - at most -10
+     - -16.8
+     - -16.0
+     - -16.6
+     - -17.8
      - ext, sp bench
    * - S22 at 2.400 GHz (dB)
      - at most -10
-     - -16.5
-     - -13.8
-     - -14.8
-     - -13.5
+     - -14.4
+     - -13.3
+     - -14.2
+     - -11.8
      - ext, sp bench
    * - S22 at 2.4835 GHz (dB)
      - at most -10
-     - -19.3
-     - -13.2
-     - -14.1
-     - -17.7
+     - -17.5
+     - -13.3
+     - -14.2
+     - -15.2
      - ext, sp bench
    * - S21 flatness, 2.400 to 2.4835 GHz (dB)
      - at most 0.3
      - 0.09
-     - 0.20
+     - 0.21
      - 0.23
-     - 0.02
+     - 0.03
      - ext, sp bench
    * - S21 at 1.9 GHz less S21 at 2.44 GHz (dB)
      - printed
-     - -3.4
+     - -3.6
+     - -2.8
      - -2.6
-     - -2.4
-     - -3.9
+     - -4.1
      - ext, sp bench
    * - S21 at 4.8 GHz less S21 at 2.44 GHz (dB)
      - printed
-     - -16.7
-     - -17.6
-     - -17.4
-     - -15.6
+     - -18.0
+     - -19.0
+     - -18.7
+     - -16.8
      - ext, sp bench
    * - least Rollett K, 0.1 to 10 GHz
      - above 1
-     - 6.61
-     - 8.13
-     - 7.22
-     - 5.35
+     - 7.93
+     - 9.72
+     - 8.70
+     - 6.41
      - ext, sp bench
    * - greatest \|Δ\|, 0.1 to 10 GHz
      - below 1
      - 0.9978
-     - 0.9980
+     - 0.9979
      - 0.9978
      - 0.9976
      - ext, sp bench
@@ -202,40 +216,40 @@ passives low).
      - 8
      - 8
      - 8
-     - 9
+     - 10
      - ext, sp bench
    * - \|S21 - typical\| with the picked code, 27 C, 1.8 V (dB)
      - at most 1.0
      - 0.00
-     - 0.05
-     - 0.05
-     - 0.09
+     - 0.00
+     - 0.00
+     - 0.02
      - ext, sp bench
    * - the same with the reset code 8, untrimmed (dB)
      - printed
      - 0.00
-     - 0.05
-     - 0.05
-     - 0.21
+     - 0.00
+     - 0.00
+     - 0.25
      - ext, sp bench
    * - tone gain after power-up, reset, writes and wake-up (dB)
      - at least 10
-     - 14.95
-     - 14.12
-     - 15.85
-     - 15.88
+     - 13.98
+     - 13.27
+     - 14.81
+     - 14.75
      - ext, tran bench
    * - supply power (mW)
      - at most 12 at tt
-     - 6.08
-     - 5.66
-     - 5.56
-     - 6.96
+     - 5.65
+     - 5.29
+     - 5.14
+     - 6.42
      - ext, tran bench
    * - macro's own power-down current (uA)
      - printed
      - 5.1
-     - 6.9
+     - 6.8
      - 4.4
      - 5.8
      - ext, tran bench
@@ -248,53 +262,60 @@ passives low).
      - ext, tran bench
    * - \|model S21 - transistor S21\| (dB)
      - at most 0.5
-     - 0.18
-     - 0.15
+     - 0.20
      - 0.16
+     - 0.18
      - 0.26
      - model against ext, model bench
    * - NF of the model at 2.4 GHz (dB)
      - none
-     - 1.97
-     - 2.61
-     - 1.56
-     - 1.34
+     - 2.20
+     - 2.87
+     - 1.77
+     - 1.53
      - model
    * - IIP3 (dBm)
      - at least -12 at tt (-10 stretch)
      - -2.9
-     - -5.7
-     - -5.5
-     - -2.7
+     - -4.9
+     - -5.3
+     - -3.1
      - model, model bench
    * - IIP3 of the amplifier's own two-tone (dBm)
      - printed
-     - -3.7
+     - -3.1
      - not run
      - not run
      - not run
      - ext, model bench
    * - input P1dB, fixed bias (dBm)
      - printed
-     - -14.3
-     - -16.6
-     - -16.5
-     - -13.4
+     - -13.6
+     - -15.8
+     - -15.6
+     - -12.5
      - ext, model bench
    * - DAC INL / DNL (LSB)
      - at most 0.5
-     - 0.0009 / 0.0003
-     - 0.0023 / 0.0007
-     - 0.0007 / 0.0002
-     - 0.0007 / 0.0002
+     - 0.0005 / 0.0002
+     - 0.0013 / 0.0005
+     - 0.0004 / 0.0002
+     - 0.0004 / 0.0002
+     - ext, dac bench
+   * - DAC codes 0 and 15 over code 8
+     - 0.65 to 0.75, 1.25 to 1.35
+     - 0.667 / 1.292
+     - 0.667 / 1.291
+     - 0.667 / 1.292
+     - 0.667 / 1.292
      - ext, dac bench
 
 Over 30 fixed-seed mismatch samples on the mirror and the DAC at tt the trimmed
-error stays at 0.16 dB or less, while the reset code alone leaves up to 0.37 dB.
-The core alone (signoff/lna_core.toml) reads NF 1.89 dB at tt and 2.44 dB at
-ss_hot, the mirror's ratio error (signoff/lna_mirror.toml) is at most 8.3%
+error stays at 0.075 dB or less, while the reset code alone leaves up to 0.28 dB.
+The core alone (signoff/lna_core.toml) reads NF 1.96 dB at tt and 2.51 dB at
+ss_hot, the mirror's ratio error (signoff/lna_mirror.toml) is at most 5.6%
 against 15%, and in power-down M1 carries at most 0.0005 uA with the DAC set to
-code 15 (signoff/lna_pd.toml).
+code 15 while nbias stays under 0.0001 mV (signoff/lna_pd.toml).
 
 Power-down
 ----------
@@ -302,7 +323,7 @@ Power-down
 In power-down the supply still carries the 50 uA that the SoC pulls out of iref,
 because the switch holds the DAC's gate line at vdd. The SoC should stop its
 reference in power-down if those 50 uA matter. The tran bench reads 57 uA in all
-at tt, and 5.1 uA of the macro's own (6.9 uA at ss_hot), 150 ns after the enable
+at tt, and 5.1 uA of the macro's own (6.8 uA at ss_hot), 150 ns after the enable
 is cleared. About 5 uA of the macro's own is the cascode bias divider, which
 stays on so that M2's gate needs no settling at wake-up.
 
@@ -312,7 +333,7 @@ Trim
 The trim target is the typical S21, defined as S21 at 2.4 GHz at tt, code 8,
 27 C and 1.8 V of the netlist the figures are judged on, now the extracted
 blocks. It is kept in one place, ``TYPICAL_S21_DB`` in lagoon_gain/trim.py, and
-is 15.02 dB. The sp bench's row trim_target fails at tt when the bench's own
+is 14.05 dB. The sp bench's row trim_target fails at tt when the bench's own
 code-8 reading moves more than 0.1 dB from it, so a change to the circuit or the
 layout that moves the typical gain must update the target.
 
@@ -323,16 +344,17 @@ five readings at most. When code 15 still reads below the target the result is 1
 and when code 0 already reaches it the result is 0; both are flagged saturated
 with the distance from the target. A reading stops the procedure with an error
 and no code when it is missing, not a number, outside typical -4 dB to +3 dB, or
-when a higher code reads more than 0.2 dB below a lower one. Codes 0 to 2 read
-more than 4 dB below typical on a slow part, but the search reads them only on a
-fast part, where they read high.
+when a higher code reads more than 0.2 dB below a lower one. Every code of every
+corner and crossing reads inside that window (rows trim_reading_low and
+trim_reading_high), so a part that needs an end code still gets one.
 
-From code 0 to code 15 S21 moves by 7.1 dB at tt, 0.30 dB for the first step
-above code 8. At 27 C and 1.8 V, code 15 reads 1.37 dB above the target at ss
-with res and cap high and 0.55 dB at ss with res and cap low, and code 0 reads
-5.85 dB below it at ff with res and cap low and 4.82 dB at ff with res and cap
-high (the crossed pairs from ``make crossing-runs``), so every corner trims to a
-code inside 1 to 14 with at most 0.09 dB of error.
+From code 0 to code 15 S21 moves by 2.4 dB at tt, 0.26 dB a code at the bottom
+and 0.09 dB at the top. At 27 C and 1.8 V, code 15 reads 0.79 dB above the target
+at ss with res and cap high, and code 0 reads 1.83 dB below it at ff with res and
+cap low and 0.89 dB at ff with res and cap high. At ss with res and cap low code
+15 reads 0.12 dB below the target, so that part saturates at code 15 and keeps
+0.12 dB of error against the 1.0 dB that the trim must hold (the crossed pairs
+from ``make crossing-runs``). The reach is recorded, not budgeted.
 
 The tester runs the procedure through a pipe with ``lagoon-trim``, which asks
 for each code on stdout ("read 8") and takes the measured gain in dB from
@@ -350,75 +372,76 @@ from the extracted sp runs (the design review gives the crossed pairs too):
      - ss, res and cap high
      - ff, res and cap low
    * - 0
-     - -5.66
-     - -5.74
-     - -5.85
+     - -1.59
+     - -1.59
+     - -1.83
    * - 1
-     - -4.29
-     - -4.34
-     - -4.49
+     - -1.32
+     - -1.33
+     - -1.57
    * - 2
-     - -3.25
-     - -3.29
-     - -3.46
+     - -1.08
+     - -1.09
+     - -1.33
    * - 3
-     - -2.42
-     - -2.46
-     - -2.64
+     - -0.87
+     - -0.87
+     - -1.11
    * - 4
-     - -1.76
-     - -1.79
-     - -1.97
+     - -0.66
+     - -0.67
+     - -0.91
    * - 5
-     - -1.20
-     - -1.24
-     - -1.42
+     - -0.48
+     - -0.48
+     - -0.73
    * - 6
-     - -0.74
-     - -0.78
-     - -0.95
+     - -0.31
+     - -0.31
+     - -0.56
    * - 7
-     - -0.34
-     - -0.38
-     - -0.55
+     - -0.15
+     - -0.15
+     - -0.40
    * - 8
+     - +0.00
      - -0.00
-     - -0.05
-     - -0.21
+     - -0.25
    * - 9
-     - +0.30
-     - +0.25
-     - +0.09
+     - +0.14
+     - +0.13
+     - -0.11
    * - 10
-     - +0.55
-     - +0.50
-     - +0.35
+     - +0.27
+     - +0.26
+     - +0.02
    * - 11
-     - +0.78
-     - +0.72
-     - +0.58
+     - +0.39
+     - +0.38
+     - +0.14
    * - 12
-     - +0.98
-     - +0.92
-     - +0.78
+     - +0.50
+     - +0.49
+     - +0.25
    * - 13
-     - +1.16
-     - +1.09
-     - +0.96
+     - +0.61
+     - +0.60
+     - +0.36
    * - 14
-     - +1.32
-     - +1.24
-     - +1.12
+     - +0.71
+     - +0.69
+     - +0.46
    * - 15
-     - +1.46
-     - +1.37
-     - +1.27
+     - +0.80
+     - +0.79
+     - +0.55
 
 Noise
 -----
 
 The sp bench refers NF to a 290 K source at every corner and prints the share of
-each device in the output noise. On the schematic at tt (code 7):
+each device in the output noise. On the schematic at tt (code 8), from
+``signoff sim signoff/lna.toml sp --schematic``:
 
 .. list-table::
    :header-rows: 1
@@ -426,32 +449,34 @@ each device in the output noise. On the schematic at tt (code 7):
    * - source
      - share of output noise
    * - M1 (channel and induced gate noise)
-     - 47 %
+     - 35.9 %
    * - Lg series loss (Q 15)
-     - 32 %
+     - 35.3 %
    * - M2
-     - 7.2 %
+     - 11.5 %
    * - M1's gate resistance (1.7 ohm estimate from the drawn fingers)
-     - 6.6 %
+     - 6.3 %
    * - R_damp
-     - 3.8 %
+     - 4.2 %
+   * - M1's source path (1.4 ohm estimate from the drawn shapes)
+     - 3.1 %
    * - Ld series loss
-     - 1.4 %
+     - 1.5 %
    * - R_bias
-     - 1.2 %
+     - 1.3 %
    * - Ls series loss
-     - 0.8 %
+     - 0.9 %
 
-The extraction splits M1 into its fingers; there Lg gives 32%, the gate
-resistance 6.5%, R_damp 3.8% and R_bias 1.2% at tt and code 8. The capacitance-only
-extraction and the kit's models carry no gate resistance, so the 1.7 ohm estimate
-is the only one in the netlist.
+The extraction splits M1 and M2 into their fingers; there Lg gives 35.2%, the
+gate resistance 6.3%, R_damp 4.1%, the source path 3.2% and R_bias 1.3% at tt
+and code 8. The capacitance-only extraction and the kit's models carry no gate
+or contact resistance, so the two estimates are the only ones in the netlist.
 
 Stability
 ---------
 
 The amplifier has no feedback loop and no self-biased block: the bias starts
-from the SoC's reference. Rollett K stays above 5.3 and \|Δ\| below 0.999 from
+from the SoC's reference. Rollett K stays above 6.4 and \|Δ\| below 0.999 from
 0.1 to 10 GHz at every corner, with 10 MHz steps from 0.6 to 2.0 GHz across the
 resonance of the bench's 0.5 nH supply feed with the 42 pF decoupling. \|Δ\| is
 largest at 0.1 GHz, where Cin and Cs block both ports and the reflections are
@@ -475,23 +500,25 @@ schematic and on the extraction. The bias chain (DAC, mirror and switch) gives
 the gate voltage and the bias network's admittance. The core, with a voltage
 source on each of its six RF ports, gives its admittance matrix at 2.4 GHz and
 the drain's short-circuit noise, from which gm, the capacitances and gamma
-follow. The lumped inductors give L and R. gm3 comes from a two-tone run of the
+follow. The lumped inductors give L and R, Lg with the gate resistance and Ls
+with the source path's estimate in series. The protection's 300 fF joins the
+rfin pad. gm3 comes from a two-tone run of the
 schematic core at 2.40 and 2.41 GHz, its gate driven and its source and drain
 returned through Ls, Ld and the output port. The levels are set from a
 single-tone compression sweep of the whole amplifier first: three levels 5 dB
-apart, the highest 10 dB under the input P1dB (-24.3, -29.3 and -34.3 dBm per
-tone at tt), where the core's IM3 slope reads 2.99 at tt (within 3.0 plus or
-minus 0.3 at every corner). The model's S21 is then compared with the whole
+apart, the highest 10 dB under the input P1dB (-23.6, -28.6 and -33.6 dBm per
+tone at tt), where the core's IM3 slope reads 2.91 at tt (2.83 to 3.08 at the
+other corners, within 3.0 plus or minus 0.3). The model's S21 is then compared with the whole
 transistor amplifier's at the same code, and the model's own two-tone gives its
 IIP3.
 
 At tt the model reads IIP3 -2.9 dBm and the amplifier's own two-tone at the same
-levels -3.7 dBm (slope 3.01), so the model is 0.8 dB optimistic. It leaves out
+levels -3.1 dBm (slope 2.99), so the model is 0.2 dB optimistic. It leaves out
 the input network's response at twice the carrier and at the tones' difference
 frequency. ``make model-sweep``, which CI does not run, runs the model alone from
 -50 to -15 dBm per tone with the parameters of the last sign-off at tt, and
 writes build/model/sweep.csv and a spectrum (build/model/spectrum.csv). Run on
-the sign-off of this revision it gave IIP3 -2.81 dBm with an IM3 slope
+the sign-off of this revision it gave IIP3 -2.79 dBm with an IM3 slope
 of 3.003 over -50 to -35 dBm. The model's cubic is a
 weak-nonlinearity polynomial, so it is not run above -15 dBm, and it carries no
 compression of its own beyond that.
