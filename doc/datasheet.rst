@@ -560,8 +560,8 @@ Area
      - 2,517
      - layout
    * - lna_dac
-     - 239.9 x 28.7
-     - 6,896
+     - 209.7 x 24.7
+     - 5,188
      - layout
    * - lna_pd
      - 3.9 x 7.6
@@ -573,8 +573,8 @@ Area
      - routed by the stock flow
    * - macro
      -
-     - about 52,000
-     - estimate: the blocks (45,176) and 15% for the wiring between them
+     - about 50,000
+     - estimate: the blocks (43,468) and 15% for the wiring between them
 
 Touchstone files
 ----------------
@@ -600,13 +600,19 @@ remain:
 
 - The macro itself is not assembled in layout. The wires between the blocks are
   5 fF estimates in lna_analog, and the macro's area is an estimate.
-- rfin has no ESD protection yet.
-- The model is compared with the transistors at 2.4 GHz only; its IIP3 is 0.8 dB
+- rfin has no ESD protection yet. The input is matched with 300 fF on rfin,
+  the protection's estimated load, which the drawn protection's extraction will
+  replace.
+- The model is compared with the transistors at 2.4 GHz only; its IIP3 is 0.2 dB
   above the amplifier's own two-tone at tt, and that two-tone runs at tt only.
+- M1's gate resistance and source path are estimates computed from the drawn
+  shapes, because the extraction is capacitance only. The mirror's M3 would drop
+  as much on its own source contacts, which no view carries, so M1 runs about 4%
+  under its mirrored current in every figure here.
+- At ss with res and cap low (a crossing, not a sign-off corner) the trim
+  saturates at code 15 and leaves 0.12 dB of error.
+- The receive mixer behind the LNA is not built.
 - The code drivers in the command benches and lna_ctrl's cells are simulated from
   the kit's SPICE netlists, not from their extracted layouts.
 - The reference pin needs 0.36 V of compliance at ss_cold and 1.71 V; the DAC's
   reference diode was not widened.
-- The DAC spans 0.33 to 1.58 I_nom, wider than the specification's "about 0.7 to
-  1.3 times the nominal current", for the trim's reach at ss with the low passive
-  corner.
