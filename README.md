@@ -57,64 +57,85 @@ the corner's supply and temperature.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| S21 at 2.4 GHz (dB) | at least 10 | 15.02 (15.05) | 14.23 (14.39) | 15.96 (16.02) | 15.94 (15.91) | sp |
-| NF at 2.4 GHz, 290 K source (dB) | at most 4.5 | 1.90 (1.89) | 2.44 (2.41) | 1.47 (1.45) | 1.34 (1.33) | sp |
-| S11 at 2.4 GHz (dB) | at most -8 | -10.2 (-8.5) | -10.5 (-8.9) | -11.3 (-9.7) | -10.3 (-8.6) | sp |
-| S22 at 2.400 GHz (dB) | at most -10 | -16.5 (-14.8) | -13.8 (-13.3) | -14.8 (-14.1) | -13.5 (-12.3) | sp |
-| S22 at 2.4835 GHz (dB) | at most -10 | -19.3 (-17.6) | -13.2 (-13.0) | -14.1 (-13.9) | -17.7 (-15.9) | sp |
-| S21 flatness, 2.400 to 2.4835 GHz (dB) | at most 0.3 | 0.09 (0.03) | 0.20 (0.10) | 0.23 (0.14) | 0.02 (0.11) | sp |
-| S21 at 1.9 GHz less S21 at 2.44 GHz (dB) | printed | -3.4 (-4.0) | -2.6 (-3.3) | -2.4 (-3.0) | -3.9 (-4.5) | sp |
-| S21 at 4.8 GHz less S21 at 2.44 GHz (dB) | printed | -16.7 (-16.5) | -17.6 (-17.4) | -17.4 (-17.2) | -15.6 (-15.3) | sp |
-| least Rollett K, 0.1 to 10 GHz | above 1 | 6.61 (7.12) | 8.13 (8.68) | 7.22 (7.89) | 5.35 (5.81) | sp |
+| S21 at 2.4 GHz (dB) | at least 10 | 14.05 (14.04) | 13.38 (13.36) | 14.92 (14.90) | 14.81 (14.81) | sp |
+| NF at 2.4 GHz, 290 K source (dB) | at most 4.5 | 2.09 (2.09) | 2.64 (2.64) | 1.64 (1.64) | 1.51 (1.51) | sp |
+| S11 at 2.400 GHz, protection's estimate on rfin (dB) | at most -8; -10 (project row) | -14.9 (-14.9) | -15.6 (-15.4) | -17.0 (-16.8) | -14.6 (-14.7) | sp |
+| S11 at 2.44 GHz, protection's estimate on rfin (dB) | at most -10 | -16.3 (-16.1) | -16.3 (-16.0) | -17.5 (-17.0) | -16.4 (-16.4) | sp |
+| S11 at 2.4835 GHz, protection's estimate on rfin (dB) | at most -10 | -16.8 (-16.3) | -16.0 (-15.4) | -16.6 (-16.0) | -17.8 (-17.5) | sp |
+| S22 at 2.400 GHz (dB) | at most -10 | -14.4 (-14.2) | -13.3 (-13.3) | -14.2 (-14.1) | -11.8 (-11.7) | sp |
+| S22 at 2.4835 GHz (dB) | at most -10 | -17.5 (-17.4) | -13.3 (-13.4) | -14.2 (-14.3) | -15.2 (-15.0) | sp |
+| S21 flatness, 2.400 to 2.4835 GHz (dB) | at most 0.3 | 0.09 (0.09) | 0.21 (0.21) | 0.23 (0.23) | 0.03 (0.03) | sp |
+| S21 at 1.9 GHz less S21 at 2.44 GHz (dB) | printed | -3.6 (-3.6) | -2.8 (-2.8) | -2.6 (-2.6) | -4.1 (-4.1) | sp |
+| S21 at 4.8 GHz less S21 at 2.44 GHz (dB) | printed | -18.0 (-18.0) | -19.0 (-19.0) | -18.7 (-18.7) | -16.8 (-16.8) | sp |
+| least Rollett K, 0.1 to 10 GHz | above 1 | 7.93 (7.99) | 9.72 (9.78) | 8.70 (8.75) | 6.41 (6.47) | sp |
 | greatest \|Δ\|, 0.1 to 10 GHz | below 1 | 0.998 (0.998) | 0.998 (0.998) | 0.998 (0.998) | 0.998 (0.998) | sp |
-| \|S21 - typical\| after trim, 27 C, 1.8 V (dB) | at most 1.0 | 0.00 (0.03) | 0.05 (0.07) | 0.05 (0.07) | 0.09 (0.07) | sp |
-| \|S21 - typical\| at reset code 8, untrimmed (dB) | printed | 0.00 (0.37) | 0.05 (0.40) | 0.05 (0.40) | 0.21 (0.07) | sp |
-| trim code picked | | 8 (7) | 8 (7) | 8 (7) | 9 (8) | sp |
-| tone gain after power-up, writes and wake-up (dB) | at least 10 | 14.95 (14.98) | 14.12 (14.28) | 15.85 (15.92) | 15.88 (15.85) | tran |
-| supply power (mW) | at most 12 at tt | 6.08 (5.66) | 5.66 (5.27) | 5.56 (5.18) | 6.96 (6.51) | tran |
-| macro's own power-down current (uA) | printed | 5.1 (5.0) | 6.9 (6.4) | 4.4 (4.3) | 5.8 (5.8) | tran |
-| DAC INL / DNL (LSB) | at most 0.5 | 0.0009 / 0.0003 (0.0009 / 0.0002) | 0.0023 / 0.0007 (0.0022 / 0.0006) | 0.0007 / 0.0002 (0.0006 / 0.0002) | 0.0007 / 0.0002 (0.0007 / 0.0002) | dac |
-| core alone: NF at 2.4 GHz (dB) | at most 4.5 | 1.89 (1.85) | 2.44 (2.36) | 1.45 (1.42) | 1.35 (1.33) | core |
-| core alone: wiring on the drain (fF) | at most 30 | 20.1 (6, estimate) | 20.1 | 20.1 | 20.1 | core |
-| mirror ratio error, codes 0, 8, 15 (%) | at most 15 | 7.5 (5.6) | 8.2 (6.8) | 8.3 (6.5) | 6.5 (4.5) | mirror |
+| \|S21 - typical\| after trim, 27 C, 1.8 V (dB) | at most 1.0 | 0.00 (0.01) | 0.00 (0.02) | 0.00 (0.02) | 0.02 (0.01) | sp |
+| \|S21 - typical\| at reset code 8, untrimmed (dB) | printed | 0.00 (0.01) | 0.00 (0.02) | 0.00 (0.02) | 0.25 (0.25) | sp |
+| trim code picked |  | 8 (8) | 8 (8) | 8 (8) | 10 (10) | sp |
+| lowest reading of the 16-code table at 27 C, 1.8 V, less the target (dB) | at least -4 | -1.59 (-1.60) | -1.59 (-1.61) | -1.59 (-1.61) | -1.83 (-1.84) | sp |
+| highest reading of the same table less the target (dB) | at most 3 | 0.80 (0.79) | 0.79 (0.77) | 0.79 (0.77) | 0.55 (0.55) | sp |
+| tone gain after power-up, writes and wake-up (dB) | at least 10 | 13.98 (13.97) | 13.27 (13.25) | 14.81 (14.80) | 14.75 (14.74) | tran |
+| supply power (mW) | at most 12 at tt | 5.65 (5.66) | 5.29 (5.28) | 5.14 (5.14) | 6.42 (6.46) | tran |
+| macro's own power-down current (uA) | printed | 5.1 (5.0) | 6.8 (6.8) | 4.4 (4.3) | 5.8 (5.8) | tran |
+| DAC INL (LSB) | at most 0.5 | 0.0005 (0.0004) | 0.0013 (0.0012) | 0.0004 (0.0003) | 0.0004 (0.0003) | dac |
+| DAC DNL (LSB) | at most 0.5 | 0.0002 (0.0001) | 0.0005 (0.0003) | 0.0002 (0.0001) | 0.0002 (0.0001) | dac |
+| DAC code 0 over code 8 | 0.65 to 0.75 | 0.667 (0.667) | 0.667 (0.667) | 0.667 (0.667) | 0.667 (0.666) | dac |
+| DAC code 15 over code 8 | 1.25 to 1.35 | 1.292 (1.292) | 1.291 (1.291) | 1.292 (1.291) | 1.292 (1.292) | dac |
+| core alone: NF at 2.4 GHz (dB) | at most 4.5 | 1.96 (1.96) | 2.51 (2.50) | 1.54 (1.54) | 1.43 (1.43) | core |
+| core alone: wiring on the drain (fF) | at most 30 | 20.3 (19.5) | 20.3 (19.5) | 20.3 (19.5) | 20.3 (19.5) | core |
+| mirror ratio error, codes 0, 8, 15 (%) | at most 15 | 4.8 (4.6) | 5.6 (5.6) | 5.5 (5.6) | 3.4 (2.7) | mirror |
 | M1's current in power-down (uA) | at most 1 | 0.0003 (0.0003) | 0.0005 (0.0005) | 0.0002 (0.0002) | 0.0003 (0.0003) | pd |
-| \|model S21 - transistor S21\| (dB) | at most 0.5 | 0.18 | 0.15 | 0.16 | 0.26 | model |
-| IIP3, model (dBm) | at least -12 at tt | -2.9 | -5.7 | -5.5 | -2.7 | model |
-| IIP3, the amplifier's own two-tone (dBm) | printed | -3.7 | | | | model |
-| NF, model (dB) | printed | 1.97 | 2.61 | 1.56 | 1.34 | model |
+| nbias in power-down (mV) | at most 1 | 2.6e-05 (2.7e-05) | 3.6e-05 (3.7e-05) | 1.1e-05 (1.2e-05) | 3.2e-05 (3.5e-05) | pd |
+| \|model S21 - transistor S21\| (dB) | at most 0.5 | 0.20 | 0.16 | 0.18 | 0.26 | model |
+| IIP3, model (dBm) | at least -12 at tt | -2.9 | -4.9 | -5.3 | -3.1 | model |
+| IIP3, the amplifier's own two-tone (dBm) | printed | -3.1 |  |  |  | model |
+| NF, model (dB) | printed | 2.20 | 2.87 | 1.77 | 1.53 | model |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | logic |
 | flow: violations, worst setup / hold slack (ns) | 0, at least 0 | 0, 5.40 / 0.19 | | | | flow |
 
-The trim target, 15.02 dB, is the extracted typical S21 (tt, code 8, 27 C,
-1.8 V). The schematic reads 0.37 dB more there, because the estimated loads leave
-out the gate's 12 fF to M1's drain, so on the schematic the trim picks lower codes
-and the row trim_target misses (0.37 dB against 0.1 dB). That is the expected
-schematic figure, not a failure of the extracted design. Over 30 fixed-seed
-mismatch samples on the mirror and the DAC at tt, the trimmed error stays at
-0.16 dB or less (row trim_mismatch), while the reset code alone would leave up to
-0.37 dB (row trim_untrimmed_mismatch). NF is 1.90 dB at tt against the 3.5 dB
-stretch row, and the model's IIP3, -2.9 dBm, meets the -10 dBm stretch row; the
-model reads 0.8 dB more IIP3 than the amplifier's own two-tone at tt. The trim's
-reach holds at all four pairs of process and passive corner: at 27 C and 1.8 V
-code 15 reads 1.36 dB above the target at ss with res and cap high and 0.55 dB at
-ss with res and cap low, and code 0 reads 5.85 and 4.82 dB below it at ff with
-res and cap low and high. The DAC's step is I_nom / 12, so its span is 0.33 to
-1.58 times the nominal current, wider than the specification's "about 0.7 to
-1.3", because the res and cap low corner costs 1 dB of gain at ss once the output
-is matched (doc/failures.rst). The macro's own power-down current includes the
-5 uA of the cascode bias divider, which stays on. The logic runs in Icarus (RTL,
-and the reset test on the synthesised netlist too), and the flow row comes from
-the kit's stock OpenROAD flow at its slow and fast corners with a 5% derate. Each
+The trim target, 14.05 dB, is the extracted typical S21 (tt, code 8, 27 C,
+1.8 V). The schematic reads within 0.02 dB of it, now that the core's estimated
+loads reach the cascode node and the schematic writes M1, M2 and M3 as the
+extraction does (``make core-views``: the core alone in both views, 0.004 dB of
+S21 apart at tt and 0.012 dB at ss_hot). Over 30 fixed-seed mismatch samples on
+the mirror and the DAC at tt, the trimmed error stays at 0.075 dB or less (row
+trim_mismatch), while the reset code alone would leave up to 0.28 dB (row
+trim_untrimmed_mismatch). NF is 2.09 dB at tt against the 3.5 dB stretch row,
+and the model's IIP3, -2.9 dBm, meets the -10 dBm stretch row; the model reads
+0.2 dB more IIP3 than the amplifier's own two-tone at tt.
+
+Every RF row runs with 300 fF from rfin to vss in lna_analog, the estimated load
+of the ESD protection that will sit on rfin, beside the benches' 100 fF pad.
+The input's real part is about 50 ohm (Ls 0.4 nH) and its resonance is in the
+band (Lg 9.4 nH), so S11 is at most -14.6 dB across 2.400 to 2.4835 GHz at every
+corner, and -13.3 dB at the crossings (``make crossing-runs``). Two estimates
+computed from the drawn shapes stand in lna_analog for what the
+capacitance-only extraction cannot see: M1's gate resistance (1.7 ohm) and M1's
+source path to the vss plane under Ls (1.4 ohm and 27 pH), which the noise
+table lists.
+
+The DAC's step is I_nom / 24, so codes 0 and 15 give 0.67 and 1.29 times the
+nominal current, the specification's span, and every code's reading at 27 C and
+1.8 V stays within -1.83 and +0.80 dB of the target at the lock corners. The
+trim's reach is recorded at the four pairs of process and passive corner: at
+27 C and 1.8 V code 15 reads 0.79 dB above the target at ss with res and cap
+high, and code 0 reads 1.83 and 0.89 dB below it at ff with res and cap low and
+high. At ss with res and cap low, a crossing, code 15 reads 0.12 dB below the
+target, so that part saturates and keeps 0.12 dB of error against the 1.0 dB
+that trim_hold allows. The macro's own power-down current includes the 5 uA of
+the cascode bias divider, which stays on. The logic runs in Icarus (RTL, and
+the reset test on the synthesised netlist too), and the flow row comes from the
+kit's stock OpenROAD flow at its slow and fast corners with a 5% derate. Each
 drawn block passes DRC and LVS in its own configuration.
 
 | block | size (um) | area (um2) | from |
 |---|---|---|---|
 | lna_core | 197.2 x 168.6 | 33,233 | layout; the 42 pF supply decoupling takes about 24,000 |
 | lna_mirror | 91.7 x 27.4 | 2,517 | layout |
-| lna_dac | 239.9 x 28.7 | 6,896 | layout |
+| lna_dac | 209.7 x 24.7 | 5,188 | layout |
 | lna_pd | 3.9 x 7.6 | 30 | layout |
 | lna_ctrl | 50 x 50 | 2,500 | routed by the stock OpenROAD flow (65 cells, core 1,506) |
-| macro | | about 52,000 | estimate: the blocks (45,176) and 15% for the wiring between them |
+| macro | | about 50,000 | estimate: the blocks (43,468) and 15% for the wiring between them |
 
 ![S-parameters](doc/plots/sparameters.png)
 
@@ -155,8 +176,8 @@ prints the pending list:
 The project needs the sign-off tool `signoff` on the PATH. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. All five configurations end in
 `SIGNOFF PASS`. signoff/pending lists only the parts not built yet (the ESD
-protection of rfin, the macro drawn as one, and the model's comparison across the
-band), each with its reason. The project also needs ngspice 45
+protection of rfin, the macro drawn as one, the model's comparison across the
+band and the receive mixer), each with its reason. The project also needs ngspice 45
 with libngspice, xschem, Magic, netgen and KLayout (which the sign-off runs for
 DRC and LVS), Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD with
 OpenROAD-flow-scripts in $FLOW_HOME, the SKY130 kit (sky130A) under $PDK_ROOT
@@ -171,8 +192,10 @@ One bench at one corner, while working:
 Longer runs whose results are recorded in doc/design_review.rst:
 `make decoupling-check` (sp with ten times the vdd decoupling),
 `make crossing-runs` (every bench, the blocks' own included, at the crossed
-corners), `make ls-runs` (sp with Ls at 0.2 and 0.4 nH) and `make
-dac-compliance` (the DAC's output compliance and the reference pin's voltage).
+corners), `make ls-runs` (sp with Ls at 0.3 and 0.5 nH), `make
+dac-compliance` (the DAC's output compliance and the reference pin's voltage)
+and `make core-views` (the core bench on the schematic and the extraction at tt
+and ss_hot, S11 within 0.3 dB and S21 within 0.1 dB).
 
 ## Trim in production
 
@@ -181,15 +204,15 @@ feeds the readings back through a pipe:
 
     $ lagoon-trim
     read 8
-    14.97
-    read 12
-    15.94
-    read 10
-    15.52
-    read 9
-    15.27
+    14.05
+    read 4
+    13.38
+    read 6
+    13.74
+    read 7
+    13.90
     code = 8
-    gain_db = 14.9700
+    gain_db = 14.0500
     saturated = 0
     shortfall_db = 0.0000
 
@@ -215,6 +238,6 @@ details.
 | lagoon_gain/ | trim procedure, RF measurements, netlist reading, ngspice session |
 | benches/ | sp, tran, core, model, logic and flow (command benches), dac, mirror, pd and dac_compliance (decks), crossing corners |
 | signoff/ | sign-off configurations, locked limits, pending list |
-| scripts/ | synthesis, netlist conversion, plots |
+| scripts/ | synthesis, netlist conversion, plots, the views' comparison |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review, design failures, plots |
