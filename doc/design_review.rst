@@ -4,14 +4,15 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it and saw only the specification and the plan, and the plan was fixed. Later
 reviews read the first complete circuit (R3), the plan for layout, model and
-logic (R4), the signed-off macro (R5) and the plan for the output network, ESD
-protection and the macro (R6). The table keeps each finding, the fix, and the
-test or run that covers it today. R6-1, R6-2, R6-5, R6-6 and R5-9 belong to
-later parts of the plan.
+logic (R4), the signed-off macro (R5), the plan for the output network, ESD
+protection and the macro (R6), the revision that matched the output (R7) and
+the plan for the repairs and the receive mixer (R8). The table keeps each
+finding, the fix, and the test or run that covers it today. R6-1, R6-2, R6-5,
+R6-6, R5-9 and R8-2 to R8-5 belong to later parts of the plan.
 
 Unless a row says otherwise, figures come from ``signoff run signoff/lna.toml``
 with lna_core, lna_mirror, lna_dac and lna_pd extracted by Magic (capacitance
-only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
+only) and the protection's 300 fF estimate on rfin. Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
 --schematic``.
 
 .. list-table::
@@ -34,12 +35,14 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
        Since R6-4 the budget holds at both passive corners of each process.
      - The sp bench prints the 16-code S21 table at 27 C and 1.8 V and the margins of
        codes 15 and 0 against the target (code15_margin_db, code0_margin_db) at every
-       corner; make crossing-runs adds the crossed pairs. Code 15 reads 1.37 dB above
-       the target at ss with res and cap high and 0.55 dB at ss with res and cap low;
-       code 0 reads 5.85 dB below it at ff with res and cap low and 4.82 dB at ff with
-       res and cap high (tables below). The lock corners pick codes 8, 8, 8 and 9 with
-       at most 0.09 dB of error; the crossings pick 9, 12 and 6 with at most 0.09 dB.
-       Covered, in CI for the lock corners and by a recorded run for the crossings.
+       corner; make crossing-runs adds the crossed pairs. Since R7-2 the DAC has the
+       specification's span and the reach is recorded, not budgeted: code 15 reads
+       0.79 dB above the target at ss with res and cap high and 0.12 dB below it at ss
+       with res and cap low, which saturates with 0.12 dB of error; code 0 reads 1.83
+       dB below it at ff with res and cap low and 0.89 dB at ff with res and cap high
+       (tables below). The lock corners pick codes 8, 8, 8 and 10 with at most 0.02 dB
+       of error. Covered, in CI for the lock corners and by a recorded run for the
+       crossings.
    * - DR-2
      - high
      - With the 50 ohm source at the corner's temperature, a true 4.5 dB reads 3.93
@@ -57,9 +60,10 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
      - 42 pF of MIM decoupling in the core, putting the resonance near 1.1 GHz. The K
        sweep has 10 MHz steps from 0.6 to 2.0 GHz.
      - make decoupling-check runs sp with 378 pF more across vdd (ten times the
-       core's decoupling) at tt, ss_hot and ff_cold. Trimmed S21 moved by +0.14 dB at
-       tt, +0.10 dB at ss_hot and -0.08 dB at ff_cold (which picked code 8 instead of
-       9), NF by at most 0.03 dB, all within 0.2 dB; k_min stays at 4.70 or more.
+       core's decoupling) at tt, ss_hot and ff_cold. Trimmed S21 moved by +0.01 dB at
+       tt, -0.03 dB at ss_hot and -0.03 dB at ff_cold (codes 7, 7 and 8 instead of 8,
+       8 and 10), NF by at most 0.03 dB, all within 0.2 dB; k_min stays at 5.68 or
+       more.
        Covered by a recorded run, not by CI.
    * - DR-4
      - high
@@ -68,7 +72,7 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
      - The search returns 15 or 0, flagged saturated with the shortfall, and never
        reads outside 0 to 15.
      - tests/test_trim.py (curves wholly below and above, at most five readings). The
-       sp bench prints code and saturated at every corner: codes 8, 8, 8 and 9 at the
+       sp bench prints code and saturated at every corner: codes 8, 8, 8 and 10 at the
        lock corners, none saturated. Covered.
    * - DR-5
      - medium
@@ -78,9 +82,9 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
        read more than 0.2 dB below a lower one.
      - tests/test_trim.py (dropped digit, decimal shift at the last pair, -25 dB,
        reversed pair, missing and non-numeric readings), also through the pipe of the
-       command-line front end. With the wider DAC step codes 0 to 2 read more than 4 dB
-       below typical at some corners; the search reads them only on a fast part, whose
-       readings are high there. Covered.
+       command-line front end. Rows trim_reading_low and trim_reading_high hold every
+       code's reading at 27 C and 1.8 V inside the window at every corner (R7-2).
+       Covered.
    * - DR-6
      - medium
      - A DAC unit of the wrong size hides behind the trim, so every RF row passes.
@@ -90,28 +94,29 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
        signoff/lna_dac.toml, on the extracted DAC. The fault
        tests/faults/dac_unit_size.patch widens one unit of bit 2 in the schematic and
        the layout script alike (R4-1); both faults checks catch it (DNL 0.89 to 0.93
-       LSB). Covered.
+       LSB at the step of I_nom / 24). Covered.
    * - DR-7
      - medium
      - The noise budget did not add up and missed M1's source resistance.
      - Budget redone; the split is set from a .noise contribution table.
      - The sp bench prints the contribution table at 2.4 GHz for the picked code. On
-       the schematic at tt (code 7) M1 gives 47% of the output noise, Lg's loss 32%,
-       M2 7.2%, M1's estimated gate resistance 6.6%, R_damp 3.8%, Ld 1.4%, R_bias 1.2%
-       and Ls 0.8%. The extraction splits M1 into its fingers; there Lg gives 32%, the
-       gate resistance 6.5% and R_damp 3.8%. NF is 1.90 dB at tt (target 3.0 dB) and
-       2.44 dB at ss_hot (target 3.8 dB). Covered.
+       the schematic at tt (code 8) M1 gives 35.9% of the output noise, Lg's loss
+       35.3%, M2 11.5%, M1's estimated gate resistance 6.3%, R_damp 4.2%, M1's
+       estimated source path 3.1%, Ld 1.5%, R_bias 1.3% and Ls 0.9%. The extraction
+       splits M1 and M2 into their fingers; there Lg gives 35.2%, the gate resistance
+       6.3% and the source path 3.2%. NF is 2.09 dB at tt (target 3.0 dB) and 2.64 dB
+       at ss_hot (target 3.8 dB). Covered.
    * - DR-8
      - medium
      - A two-tone run at -30 dBm could fit the cubic term in compression.
      - A compression sweep first, three two-tone levels 5 dB apart well below P1dB,
        the slope checked, tones at 2.40 and 2.41 GHz.
      - The model bench runs a compression staircase of the whole amplifier first
-       (input P1dB -14.3 dBm at tt), then the schematic core's two-tone at -24.3,
-       -29.3 and -34.3 dBm per tone, and stops unless the IM3 slope is 3.0 plus or
-       minus 0.3 (2.99 at tt, 2.86 to 3.17 at the other corners). Row iip3 is met at
-       tt: -2.9 dBm from the model, beside -3.7 dBm from the amplifier's own two-tone
-       (slope 3.01). tests/test_linearity.py covers the measurement code. Covered.
+       (input P1dB -13.6 dBm at tt), then the schematic core's two-tone at -23.6,
+       -28.6 and -33.6 dBm per tone, and stops unless the IM3 slope is 3.0 plus or
+       minus 0.3 (2.91 at tt, 2.83 to 3.08 at the other corners). Row iip3 is met at
+       tt: -2.9 dBm from the model, beside -3.1 dBm from the amplifier's own two-tone
+       (slope 2.99). tests/test_linearity.py covers the measurement code. Covered.
    * - DR-9
      - low
      - A wake-up written with the default code lost the trim.
@@ -124,7 +129,7 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
      - The 48th harmonic of the 50 MHz clock falls on 2.4 GHz.
      - The tran bench stops the clock once ready is high, before the tone.
      - The tran bench stops the clock 50 ns before the first tone and 20 ns before
-       the second. At tt it reads 14.95 dB against 15.02 dB from sp, 0.07 dB apart
+       the second. At tt it reads 13.98 dB against 14.05 dB from sp, 0.07 dB apart
        (limit 0.3 dB). Covered by the tran run in CI; the comparison itself is read
        from the two figures, not gated.
    * - R2-1
@@ -135,25 +140,26 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
        stored target's error against its own code-8 reading at tt, and the project's
        row trim_target holds it within 0.1 dB.
      - Row trim_target, and the fault tests/faults/stale_trim_target.patch, which
-       leaves the target 0.3 dB off. The target is the extracted typical S21, 15.02 dB.
-       On the schematic the same row misses by 0.37 dB (R4-5). Covered.
+       leaves the target 0.3 dB off. The target is the extracted typical S21, 14.05 dB.
+       The schematic reads 0.01 dB from it (R7-3). Covered.
    * - R3-1
      - medium
      - The trim barely trimmed: every lock corner read below typical at code 8, three
        of four saturated at code 15, and the reach budget missed by 0.45 dB.
      - Three recorded attempts (Design failures, Trim reach, three attempts): M1 near
        weak inversion, M1's own capacitance most of Ctot, the input's real part a
-       little under 50 ohm. Since R5-1 the output is matched in the band and the DAC's
-       step is I_nom / 12 (R6-4).
+       little under 50 ohm. Since R5-1 the output is matched in the band, and since
+       R7-1 and R7-2 the input's real part is about 50 ohm and the DAC's step is
+       I_nom / 24 again.
      - Met on the extracted blocks; see DR-1 and the trim tables.
    * - R3-2
      - medium
      - R_bias (10 kohm) gave 9.6% of the output noise at tt against 2% in the budget.
      - R_bias is 40 kohm (res_high_po 0.69 x 86 um); Cin is 3.2 pF so the gate still
        settles within the 1.28 us wake-up.
-     - Met. R_bias gives 1.2% of the output noise at tt. The tran bench prints
-       gate_at_ready_mv: 0.25 mV at tt, 1.03 mV at ss_hot, 0.86 mV at ss_cold and
-       0.04 mV at ff_cold.
+     - Met. R_bias gives 1.3% of the output noise at tt. The tran bench prints
+       gate_at_ready_mv: 0.23 mV at tt, 0.97 mV at ss_hot, 0.80 mV at ss_cold and
+       0.03 mV at ff_cold.
    * - R3-3
      - low
      - Back-to-back register writes gave we a fall and a rise at the same instant,
@@ -169,7 +175,7 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
        flowing through the pd switch.
      - The tran bench prints pd_own_current_ua, the supply current less the
        reference, 150 ns after power-down.
-     - pd_own_current_ua is 5.1 uA at tt, 6.9 uA at ss_hot, 4.4 uA at ss_cold and
+     - pd_own_current_ua is 5.1 uA at tt, 6.8 uA at ss_hot, 4.4 uA at ss_cold and
        5.8 uA at ff_cold. About 5 uA of it is the cascode bias divider, which stays on
        (R5-1 repair); the datasheet says so. Covered.
    * - R3-5
@@ -184,7 +190,7 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
      - note
      - The greatest abs(delta) was 0.993 at 0.1 GHz at every corner.
      - None; watched on the extracted blocks.
-     - stability_delta on the extracted blocks: at most 0.99796 (ss_hot), at 0.1 GHz,
+     - stability_delta on the extracted blocks: at most 0.99791 (ss_hot), at 0.1 GHz,
        where Cin and Cs block both ports. Still below 1; no change made.
    * - R4-1
      - high
@@ -208,27 +214,27 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
        M2's and M4's gates sit on a 0.85 vdd bias from the mirror, so M4 saturates at
        every code (Design failures, Mirror at code 0).
      - Row mirror_ratio (worst of codes 0, 8 and 15, kit M1 finger by finger as its
-       load): extracted 7.5% at tt, 8.2% at ss_hot, 8.3% at ss_cold and 6.5% at
-       ff_cold, at most 8.0% at the crossings; schematic 4.5 to 6.8%. DAC headroom at
-       code 15 (make dac-compliance): the output can rise 0.47 V above M3's diode
-       voltage at tt, 0.37 V at ss_hot, 0.42 V at ss_cold and 0.56 V at ff_cold before
+       load): extracted 4.8% at tt, 5.6% at ss_hot, 5.5% at ss_cold and 3.4% at
+       ff_cold, at most 5.2% at the crossings; schematic 2.7 to 5.6%. DAC headroom at
+       code 15 (make dac-compliance): the output can rise 0.49 V above M3's diode
+       voltage at tt, 0.39 V at ss_hot, 0.44 V at ss_cold and 0.58 V at ff_cold before
        its current drops 1%. Met.
    * - R4-4
      - medium
      - The model as listed left out Cin and the drain node's capacitance.
      - The model's equations include them; every value comes from a block run.
-     - Row model_s21 at the four corners: 0.18, 0.15, 0.16 and 0.26 dB (limit 0.5).
-       The planted fault tests/faults/dac_code_bits_crossed.patch moves it to 1.50 to
-       1.71 dB. Covered.
+     - Row model_s21 at the four corners: 0.20, 0.16, 0.18 and 0.26 dB (limit 0.5).
+       The planted fault tests/faults/dac_code_bits_crossed.patch moves it to 0.90 to
+       0.98 dB. Covered.
    * - R4-5
      - medium
      - With the layout keys set, every row runs on the extracted blocks, and a
        schematic run would lack their loads.
      - Each drawn block's estimated loads live in spice/loads/BLOCK.spice, included
        only while that block runs as schematic.
-     - tests/test_bench_views.py. The core's estimate now holds the values of its
-       extraction (its gate-to-drain 12 fF has no port and is left out), and the
-       schematic reads 0.03 dB more S21 at tt after trim and 0.37 dB more at code 8.
+     - tests/test_bench_views.py. The core's estimate holds the values of its
+       extraction, the cascode node's among them (R7-3), and the schematic reads
+       within 0.02 dB of the extracted S21 after trim at every corner (README).
        Covered.
    * - R5-1
      - high
@@ -238,10 +244,11 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
        Cs 19 x 19 um, Cp 14 x 14 um) and the input's resonance moved above the band
        (Lg 8.25 nH), in three recorded attempts (Design failures, Output matched in
        the band, three attempts).
-     - Rows s22_band_low, s22_band_high and s21_flatness at every corner, extracted:
-       S22 at most -13.5 dB at 2.400 GHz and -13.2 dB at 2.4835 GHz, flatness at most
-       0.23 dB (ss_cold). Printed rows rejection_1g9 and rejection_4g8: S21 at 1.9 GHz
-       is 2.4 to 3.9 dB and at 4.8 GHz 15.6 to 17.6 dB below S21 at 2.44 GHz. Met.
+     - Rows s22_band_low, s22_band_high and s21_flatness at every corner, extracted,
+       with Ld 6.55 nH since R7-1: S22 at most -11.8 dB at 2.400 GHz (ff_cold) and
+       -13.3 dB at 2.4835 GHz, flatness at most 0.23 dB (ss_cold). Printed rows
+       rejection_1g9 and rejection_4g8: S21 at 1.9 GHz is 2.6 to 4.1 dB and at 4.8 GHz
+       16.8 to 19.0 dB below S21 at 2.44 GHz. Met.
    * - R5-2
      - high
      - M1's 2 um fingers contacted at one end gave about 3 ohm of gate resistance,
@@ -249,7 +256,7 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
      - M1 and M3 in fingers of 1 um; the rest, computed from the drawn fingers (poly
        48.2 ohm/sq, one 145 ohm poly contact a finger, straps and lead), sits as
        rgate_est, 1.7 ohm, on the gate net in lna_analog.
-     - The noise table lists r.xdut.rgate_est: 6.5% of the output noise at tt. The
+     - The noise table lists r.xdut.rgate_est: 6.3% of the output noise at tt. The
        model takes it into Lg's branch. Met.
    * - R5-3
      - high
@@ -270,9 +277,11 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
        return is a third of Ls.
      - A vss pin beside the source pin, a vdd pin beside the drain pin, a vss pin
        between the gate and drain pins.
-     - make ls-runs: with Ls 0.2 nH S11 reads -8.5 dB at tt and -8.9 dB at ss_hot,
-       with 0.4 nH -12.6 and -12.8 dB (0.3 nH: -10.2 and -10.5 dB); trimmed S21 moves by
-       at most 0.11 dB and NF by 0.07 dB. The pins are in the layout plot. Met.
+     - make ls-runs, beside the design's 0.4 nH since R7-1: with Ls 0.3 nH S11 at
+       2.4 GHz reads -12.5 dB at tt and -13.1 dB at ss_hot, with 0.5 nH -17.9 and
+       -19.0 dB (0.4 nH: -14.9 and -15.6 dB); trimmed S21 moves by at most 0.08 dB
+       and NF by 0.07 dB. Since R7-4 the source-side vss pins drop straight to the vss
+       plane. The pins are in the layout plot. Met.
    * - R5-6
      - high
      - The layout fault was aimed at trim_target, which a designer would clear by
@@ -281,7 +290,7 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
        which the core bench reads from the extraction. The sign-off takes no fault on a
        [[goal]] and no row on lna_core.wiring_fF, and the slip barely moves the band
        rows once the output is matched above the band.
-     - The faults check of signoff/lna_core.toml: the slip reads 58.7 fF. Covered.
+     - The faults check of signoff/lna_core.toml: the slip reads 59.2 fF. Covered.
    * - R5-7
      - high
      - The transient's tone gain and power had no known-answer test.
@@ -297,7 +306,7 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
      - The comment says trim_target fails at tt too. The model bench keeps its own
        wiring and says why: it joins the blocks as the design intends, so a wiring
        slip in lna_analog shows as a model-to-transistor difference.
-     - The faults check (model_s21 1.50 to 1.71 dB). Covered.
+     - The faults check (model_s21 0.90 to 0.98 dB). Covered.
    * - R5-9
      - medium
      - The model was compared with the transistors at 2.4 GHz only.
@@ -319,7 +328,8 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
    * - R5-12
      - low
      - M1's substrate ties were one ring 7 to 10 um from the middle fingers.
-     - A p-tap strip in every gap between M1's rows and two 4 um tie straps to the vss plane.
+     - A p-tap strip in every gap between M1's rows, tied at both ends since R7-6,
+       and two 4 um tie straps to the vss plane.
      - The layout plot. Met.
    * - R6-1
      - high
@@ -335,18 +345,19 @@ only). Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
      - high
      - The input alone tilts S21 down by 0.31 dB across the band, so a centred output
        misses flatness at ss.
-     - The output is matched a little above the band and the input's resonance is moved
-       above it too, which halves the input's tilt (S11 -10 to -11 dB).
+     - The output is matched a little above the band and rises across it. Since R7-1
+       the input's resonance is in the band and the output takes its tilt (Ld 6.55 nH).
      - Row s21_flatness: at most 0.23 dB extracted. Met.
    * - R6-4
      - medium
      - With the output matched, gain follows R_damp, and ss with res and cap low
        saturates at code 15.
-     - Reach checked at all four pairs; the DAC's step is I_nom / 12 (span 0.33 to
-       1.58 I_nom). I_nom / 24 gave -0.08 dB and I_nom / 16 +0.24 dB.
+     - Reach recorded at all four pairs. The step of I_nom / 12 that first bought it
+       went back to I_nom / 24 (R7-2); where ss with res and cap low saturates, its
+       error is printed beside trim_hold's 1.0 dB.
      - The trim tables below, from the sign-off and make crossing-runs: code 15 reads
-       +1.37 and +0.55 dB at the ss pairs, code 0 -5.85 and -4.82 dB at the ff pairs.
-       Met.
+       +0.79 and -0.12 dB at the ss pairs (0.12 dB of error, saturated), code 0 -1.83
+       and -0.89 dB at the ff pairs. Recorded.
    * - R6-5
      - medium
      - Refitting gm3 to the amplifier's two-tone would make the IIP3 row hold by construction.
@@ -461,9 +472,9 @@ Vias in M1's and M2's current path
 ----------------------------------
 
 Cuts from the GDS of the drawn core, current shared evenly between fingers at
-5.0 mA. M1 and M2 carry about 4.4 mA at ss_hot and code 15, from the supply
-current of the extracted sp deck (4.88 mA) less the DAC's 0.48 mA and the
-reference. Limits are the kit's per-cut figures at 90 C (via1 0.29 mA, the others
+5.0 mA. M1 and M2 carried about 4.4 mA at ss_hot and code 15 with the DAC's
+former step of I_nom / 12 (1.58 I_nom), and carry less since its code 15 is
+1.29 I_nom (R7-2), so the table keeps its margin. Limits are the kit's per-cut figures at 90 C (via1 0.29 mA, the others
 from the kit's standard-cell technology LEF).
 
 .. list-table::
