@@ -17,7 +17,8 @@ C {lab_pin.sym} 20 80 0 1 {name=l4 lab=vss}
 T {M3: M1 / 10, 24 fingers of 1 um drawn as one row of
 M1 with its end dummies, so M1 carries ten times the M3
 current and the stress at the row ends matches. Written
-finger by finger (mult 24) like M1.} 100 60 0 0 0.25 0.25 {}
+finger by finger (mult 24) like M1, with the kit's
+0.14 / W diffusion squares as the layout extracts.} 100 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=M4 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l5 lab=nbias}
 C {lab_pin.sym} -20 -40 0 0 {name=l6 lab=cascode}
@@ -124,4 +125,6 @@ T {Cascode bias for M2 and M4: 20 equal segments of
 0.35 x 19 um, 3 above and 17 below, so the bias is 0.85 vdd
 at every corner and supply. M1 and M3 then keep equal drain
 voltages with M4 saturated, down to code 0. About 360 kohm,
-5 uA, on in power-down too.} 1300 -120 0 0 0.25 0.25 {}
+5 uA, on in power-down too. Kept at the DAC's step of
+I_nom / 24, where M4 would just saturate with its gate at
+vdd: the divider keeps that margin and filters vdd on M2's gate.} 1300 -120 0 0 0.25 0.25 {}
