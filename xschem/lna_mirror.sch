@@ -126,5 +126,5 @@ T {Cascode bias for M2 and M4: 20 equal segments of
 at every corner and supply. M1 and M3 then keep equal drain
 voltages with M4 saturated, down to code 0. About 360 kohm,
 5 uA, on in power-down too. Kept at the DAC's step of
-I_nom / 24, where M4 would just saturate with its gate at
-vdd: the divider keeps that margin and filters vdd on M2's gate.} 1300 -120 0 0 0.25 0.25 {}
+I_nom / 24: it also filters vdd on M2's gate, and dropping it
+would mean redrawing the mirror and the core's cascode line.} 1300 -120 0 0 0.25 0.25 {}
