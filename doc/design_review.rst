@@ -323,8 +323,9 @@ only) and the protection's 300 fF estimate on rfin. Schematic figures come from 
      - Benches added only where short; the transient keeps its 1 ns print step, which
        its power window needs (a 10 ns step saved nothing, since the clock's edges set
        the steps).
-     - A clean clone's ``.ci/run`` with an empty HOME on 8 cores took 1209 s (20
-       minutes), lna.toml's rows 642 s and its four faults 435 s. Met.
+     - A clean clone's ``.ci/run`` with an empty HOME on 8 cores, nothing else
+       running, took 949 s (16 minutes), lna.toml's rows 471 s and its four faults
+       372 s. Met.
    * - R5-12
      - low
      - M1's substrate ties were one ring 7 to 10 um from the middle fingers.
