@@ -69,7 +69,7 @@ def drain_wiring_ff(corner, loads):
 
 def lumped_inductors():
     inductors = rfbench.lumped_inductors()
-    lines = [inductors["lg"], inductors["ld"], *rfbench.source_path(), rfbench.gate_resistor()[0]]
+    lines = [inductors["lg"], inductors["ld"], *rfbench.source_path("0"), rfbench.gate_resistor()[0]]
     return "\n".join(lines).replace(" vss ", " 0 ")
 
 

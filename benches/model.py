@@ -102,7 +102,7 @@ def inductor_deck(corner):
             text += f"rgate_est lg_gate 0 {rfbench.gate_resistor()[1]:.9g}\n"
         if name == "ls":
             end = "ls_return"
-            text += "\n".join(line.replace(" vss", " 0") for line in rfbench.source_path()[1:]) + "\n"
+            text += "\n".join(rfbench.source_path("0")[1:]) + "\n"
         text += f"v{name} t{name} 0 dc 0 ac 1\nx{name} t{name} {end} {' '.join(rest)}\n"
     text += ".end\n"
     path = corner.folder / "inductor_block.sp"
@@ -153,7 +153,7 @@ xcore_loads rfin lg_in gate source drain rfout cascode_source cascode_gate 0 lna
     if loaded:
         inductors = inductor_lines()
         text += f".include {rfbench.ROOT / 'spice/ind_q15.spice'}\n"
-        text += "\n".join(line.replace(" vss", " 0") for line in rfbench.source_path()) + "\n"
+        text += "\n".join(rfbench.source_path("0")) + "\n"
         text += f"xld vdd drain {' '.join(inductors['ld'])}\n"
         text += "rload rfout 0 50\ncpadout rfout 0 100f\n"
     else:

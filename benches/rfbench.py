@@ -166,15 +166,6 @@ def code_drivers(code=RESET_CODE):
     return text + driver("bufpd", "inpd", "pd")
 
 
-def lumped_inductors():
-    """The xlg, xls and xld lines of lna_analog by name, so every bench uses one set of values."""
-    lines = {line.split()[0][1:]: line for line in (ROOT / "spice/lna_analog.spice").read_text().splitlines()
-             if line.split()[:1] in (["xlg"], ["xls"], ["xld"])}
-    if len(lines) != 3:
-        sys.exit("bench: lna_analog.spice does not hold exactly xlg, xls and xld")
-    return lines
-
-
 def analog_lines(names, text=None):
     """Lines of lna_analog (or of the text given) by their element names, each exactly once."""
     if text is None:
@@ -188,9 +179,15 @@ def analog_lines(names, text=None):
     return [lines[name] for name in names]
 
 
-def source_path():
-    """Ls with M1's estimated source path under it, from the core's source pin to vss."""
-    return analog_lines(("xls", "lsource_est", "rsource_est"))
+def lumped_inductors():
+    """The xlg, xls and xld lines of lna_analog by name, so every bench uses one set of values."""
+    names = ("xlg", "xls", "xld")
+    return {name[1:]: line for name, line in zip(names, analog_lines(names))}
+
+
+def source_path(ground="vss"):
+    """Ls with M1's estimated source path under it, from the core's source pin to ground."""
+    return [line.replace(" vss ", f" {ground} ") for line in analog_lines(("xls", "lsource_est", "rsource_est"))]
 
 
 def protection_load(text=None):
@@ -205,10 +202,7 @@ def protection_load(text=None):
 
 def gate_resistor():
     """The rgate_est line of lna_analog (M1's estimated gate resistance) and its value in ohm."""
-    lines = [line for line in (ROOT / "spice/lna_analog.spice").read_text().splitlines()
-             if line.split()[:1] == ["rgate_est"]]
-    if len(lines) != 1:
-        sys.exit("bench: lna_analog.spice does not hold exactly one rgate_est")
+    lines = analog_lines(("rgate_est",))
     words = lines[0].split()
     try:
         value = float(words[3])
