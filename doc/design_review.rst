@@ -324,8 +324,8 @@ only) and the protection's 300 fF estimate on rfin. Schematic figures come from 
        its power window needs (a 10 ns step saved nothing, since the clock's edges set
        the steps).
      - A clean clone's ``.ci/run`` with an empty HOME on 8 cores, nothing else
-       running, took 949 s (16 minutes), lna.toml's rows 471 s and its four faults
-       372 s. Met.
+       running, took 1151 s (19 minutes), lna.toml's rows 568 s and its four faults
+       444 s (949 s in an earlier run with the same figures). Met.
    * - R5-12
      - low
      - M1's substrate ties were one ring 7 to 10 um from the middle fingers.

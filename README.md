@@ -183,7 +183,7 @@ DRC and LVS), Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD with
 OpenROAD-flow-scripts in $FLOW_HOME, the SKY130 kit (sky130A) under $PDK_ROOT
 and Python 3.11 or newer. The Makefile makes a virtual
 environment in .venv and installs the lagoon_gain package there; `.ci/run`
-checks the tools, installs what is missing and runs `make check`. On a fresh clone with an empty HOME on 8 cores, `.ci/run` took 16 minutes (949 s), of which `signoff run signoff/lna.toml` took about 14 (its rows 471 s, its four planted faults 372 s); the other four configurations take under a minute together.
+checks the tools, installs what is missing and runs `make check`. On a fresh clone with an empty HOME on 8 cores, `.ci/run` took 19 minutes (1151 s), of which `signoff run signoff/lna.toml` took about 17 (its rows 568 s, its four planted faults 444 s); an earlier run of the same revision's figures took 949 s; the other four configurations take under a minute together.
 
 One bench at one corner, while working:
 
