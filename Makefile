@@ -7,7 +7,7 @@ export PATH := $(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-CELLS := lna_core lna_mirror lna_dac lna_pd
+CELLS := lna_core lna_mirror lna_dac lna_pd lna_esd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BENCH ?= sp
@@ -39,7 +39,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 # Drawn blocks: one Magic script each, run in its own folder, which gets the
 # .mag of the block and of the kit's generated devices; the GDS lands beside it
-DRAWN := lna_core lna_mirror lna_dac lna_pd
+DRAWN := lna_core lna_mirror lna_dac lna_pd lna_esd
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)

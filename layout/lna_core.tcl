@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # Device sizes
 set cin_size 28
-set cex_size 6
+set cex_size 5.8
 set c3_size 20
 set cs_size 19
 set cp_size 14

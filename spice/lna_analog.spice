@@ -5,6 +5,7 @@ xcore rfin lg_in gate source drain rfout cascode cascode_source cascode_gate vdd
 xmirror nbias gate cascode vdd vss lna_mirror
 xdac iref nbias code0 code1 code2 code3 vdd vss lna_dac
 xpd pd iref nbias vdd vss lna_pd
+xesd esd_rfin gate vdd vss lna_esd
 
 * off-chip of the drawn core
 xlg lg_in lg_gate ind_q15 inductance=9.4n
@@ -29,14 +30,16 @@ rsource_est source_return vss 1.4
 * straps, bar and lead
 rgate_est lg_gate gate 1.7
 
+* The primary diodes' series resistance at amperes, which the kit's plain
+* diode models leave out; the kit's ESD diode models put 1.11 ohm in series.
+* One resistor serves both diodes, since only one of them conducts in a zap.
+resd_est rfin esd_rfin 1.11
+
 * Estimated loads inside each drawn block, included by the benches only
 * while that block runs as schematic (spice/loads/)
 xcore_loads rfin lg_in gate source drain rfout cascode_source cascode_gate vss lna_core_loads
 xmirror_loads nbias gate vss lna_mirror_loads
 xdac_loads iref nbias vss lna_dac_loads
-
-* The protection's load on rfin, an estimate until lna_esd is drawn
-cesd_est rfin vss 300f
 
 * Estimated wires between the blocks, which are not drawn together yet
 cw_gate gate vss 5f

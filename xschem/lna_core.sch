@@ -9,7 +9,9 @@ T {DC block: 2 x 28 x 28 um = 3.2 pF, 21 ohm at 2.4 GHz.
 Larger would slow the gate bias, which charges Cin
 through R_bias, past the 1.28 us wake-up.
 Bottom plate on rfin, the 50 ohm side.} -80 -300 0 0 0.2 0.2 {}
-T {Cex 6 x 6 um = 0.08 pF across gate and source.
+T {Cex 5.8 x 5.8 um = 0.07 pF across gate and source,
+6 x 6 um less the 5 fF of the protection's secondary
+diodes on the gate.
 With M1's own 0.37 pF the MIM is a fifth of Ctot, so the
 cap corners hardly tune the input. Ls 0.4 nH with the
 source path's 1.4 ohm brings Re(Zin) to about 50 ohm,
@@ -55,7 +57,7 @@ Puts the resonance with the 0.5 nH feed near
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=28 MF=2 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=lg_in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=rfin}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=5.8 L=5.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=source}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=240 ad=0.165 pd=1.33 as=0.165 ps=1.33 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
