@@ -110,6 +110,44 @@ def inductor_deck(corner):
     return path
 
 
+def protection_deck(corner, gate):
+    """lna_esd biased as in the amplifier, with an AC probe on its rfin and on its gate."""
+    text = f"lagoon-gain protection block run\n.include {corner.header}\n.include {corner.netlist}\n"
+    text += f"""vvdd vdd 0 {corner.vdd:.6g}
+irfin 0 rfin dc 0 ac 1
+rrfin_dc rfin 0 1g
+igate 0 gate dc 0 ac 0
+vgate_dc gate_dc 0 {gate:.9g}
+rgate_dc gate_dc gate 1g
+xesd rfin gate vdd 0 lna_esd
+.end
+"""
+    path = corner.folder / "protection_block.sp"
+    path.write_text(text)
+    return path
+
+
+def linear_protection_copy(corner, rfin_admittance, gate_admittance):
+    """A copy of lna_analog with lna_esd as its small-signal capacitances at the corner.
+
+    Only the compression staircase takes it. Its top steps swing rfin past
+    0.1 V below vss, where ngspice integrates the kit's pw2nd diode's sidewall
+    charge with the bottom junction's coefficient. The charge steps by about
+    6 fC and the transient stops with a time step too small.
+    """
+    lines = (rfbench.ROOT / "spice/lna_analog.spice").read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["xesd"]]
+    if len(found) != 1:
+        sys.exit("model: lna_analog.spice does not hold exactly one xesd")
+    words = lines[found[0]].split()
+    rfin, gate, vss = words[1], words[2], words[4]
+    lines[found[0]] = (f"cesd_rfin {rfin} {vss} {rfin_admittance.imag / OMEGA:.6e}\n"
+                       f"cesd_gate {gate} {vss} {gate_admittance.imag / OMEGA:.6e}")
+    path = corner.folder / "lna_analog_linear_protection.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def core_deck(corner, core_netlist, loads, name):
     """lna_core with a voltage source on every port; .params set each port's DC and AC."""
     text = f"lagoon-gain core block run\n.include {corner.header}\n" + core_lines(core_netlist, loads)
@@ -188,8 +226,8 @@ def staircase_lines():
             "rsource emf rfin 50\nrload rfout 0 50\n")
 
 
-def transistor_tran_deck(corner, code, source, name):
-    text = f"lagoon-gain {name}\n" + rfbench.includes(corner)
+def transistor_tran_deck(corner, code, source, name, analog=None):
+    text = f"lagoon-gain {name}\n" + rfbench.includes(corner, analog=analog)
     text += rfbench.code_drivers(code)
     text += rfbench.surroundings() + source
     text += "xdut rfin rfout vdd 0 iref code0 code1 code2 code3 pd lna_analog\n.end\n"
@@ -241,6 +279,26 @@ def inductor_run(session, corner):
             raise SpiceError(f"{name} reads {impedance:.4g} ohm at 2.4 GHz")
         values[name] = (impedance.imag / OMEGA, impedance.real)
     return values
+
+
+def protection_run(session, corner, gate):
+    """lna_esd's own admittance at its rfin and at its gate, at 2.4 GHz.
+
+    The gate is held at its bias through 1 Gohm, and each probe's own 1 nS is
+    taken back out.
+    """
+    session.load(protection_deck(corner, gate))
+    session.command(f"option temp={corner.temp}")
+    admittances = []
+    for port, other in (("rfin", "gate"), ("gate", "rfin")):
+        session.command(f"alter @i{port}[acmag] = 1")
+        session.command(f"alter @i{other}[acmag] = 0")
+        session.command(f"ac lin 1 {rfbench.FREQUENCY} {rfbench.FREQUENCY}")
+        admittances.append(1.0 / complex(session.vector(port)[0]) - 1e-9)
+    for port, admittance in zip(("rfin", "gate"), admittances):
+        if admittance.imag <= 0:
+            raise SpiceError(f"the protection reads {admittance:.4g} S at {port}")
+    return admittances
 
 
 def core_bias(session, gate, cascode, vsup, inductors):
@@ -368,8 +426,8 @@ def model_noise_shares(session):
 
 # Transient measurements
 
-def staircase(session, corner, code):
-    session.load(transistor_tran_deck(corner, code, staircase_lines(), "compression"))
+def staircase(session, corner, code, analog):
+    session.load(transistor_tran_deck(corner, code, staircase_lines(), "compression", analog))
     session.command(f"option temp={corner.temp}")
     session.command("save rfout xdut.gate xdut.source")
     stop = len(STAIRCASE_DBM) * (STEP_SETTLE + STEP_READ)
@@ -507,11 +565,18 @@ def main():
         y = y_matrix(session)
         noise_psd = drain_noise(session)
         parameters = model_parameters(y, noise_psd, corner.temp, bias_admittance, inductors)
-        # the protection's estimated load sits on rfin outside the core
-        parameters["c_rfin"] += rfbench.protection_load()[1]
+        # the protection loads rfin through resd_est and the gate, outside the
+        # core; resd_est's loss, 0.2% of the output noise, has no branch in
+        # the model
+        protection_rfin, protection_gate = protection_run(session, corner, gate)
+        resistance = float(rfbench.protection_resistor().split()[3])
+        parameters["c_rfin"] += (1 / (resistance + 1 / protection_rfin)).imag / OMEGA
+        parameters["c_gate"] += protection_gate.imag / OMEGA
+        parameters["g_gate"] += protection_gate.real
+        linear_protection = linear_protection_copy(corner, protection_rfin, protection_gate)
 
         # compression of the transistors, then the cubic term from the schematic core
-        outputs, gate_per_volt = staircase(session, corner, code)
+        outputs, gate_per_volt = staircase(session, corner, code, linear_protection)
         p1db = linearity.input_p1db(STAIRCASE_DBM, outputs)
         levels = linearity.two_tone_levels(p1db)
         parameters["gm3"], core_slope = core_cubic(session, corner, bias, levels, gate_per_volt,

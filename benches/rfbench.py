@@ -190,14 +190,17 @@ def source_path(ground="vss"):
     return [line.replace(" vss ", f" {ground} ") for line in analog_lines(("xls", "lsource_est", "rsource_est"))]
 
 
-def protection_load(text=None):
-    """The cesd_est line of lna_analog (the protection's estimated load on rfin) and its value in farad."""
-    line = analog_lines(("cesd_est",), text)[0]
+def protection_resistor(text=None):
+    """The resd_est line of lna_analog (or of the text given): the primary diodes' series resistance, from rfin to esd_rfin."""
+    line = analog_lines(("resd_est",), text)[0]
     words = line.split()
-    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)f", words[3]) if len(words) == 4 else None
-    if not match:
-        sys.exit(f"bench: cannot read the value of {line!r} in fF")
-    return line, float(match.group(1)) * 1e-15
+    try:
+        value = float(words[3]) if len(words) == 4 else None
+    except ValueError:
+        value = None
+    if value is None or words[1:3] != ["rfin", "esd_rfin"] or not value > 0:
+        sys.exit(f"bench: cannot read {line!r} as a resistor from rfin to esd_rfin in ohm")
+    return line
 
 
 def gate_resistor():

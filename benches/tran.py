@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """tran testbench: trim, then lna_top from power-up through reset, writes, wake-up and a 2.4 GHz tone."""
 
+import argparse
 import math
 import sys
 
@@ -15,20 +16,24 @@ EDGE = 200e-12
 TONE_DBM = -40.0
 TONE_EMF = math.sqrt(8 * rfbench.PORT_OHMS * 1e-3 * 10 ** (TONE_DBM / 10))
 
-# schedule (s); register inputs change on falling edges, the macro samples on rising ones
-RAMP_END = 100e-9
-RESET_RELEASE = 150e-9
-CLOCK_RUNS = [(110e-9, 1600e-9), (1770e-9, 1850e-9), (2010e-9, 3420e-9)]
-WRITE_CODE = 200e-9
-WRITE_ENABLE = 220e-9
-WRITE_DISABLE = 1800e-9
-WRITE_WAKE = 2040e-9
-READY_CHECKS = [1590e-9, 3410e-9]
-POWER_WINDOW = (1610e-9, 1650e-9)
-PD_WINDOW = (1950e-9, 2000e-9)
-TONE_WINDOWS = [(1650e-9, 1675e-9), (3440e-9, 3465e-9)]
-MEASURE_WINDOWS = [(1658e-9, 1673e-9), (3448e-9, 3463e-9)]
-STOP = 3465e-9
+# The supply rises over 10 us, as an SoC supply does. A faster edge is a zap
+# to the protection's clamp, which then holds vdd down for about a microsecond.
+SUPPLY_RAMP = 10e-6
+
+# schedule (s) from the end of the supply ramp; register inputs change on
+# falling edges, the macro samples on rising ones
+RESET_RELEASE = 50e-9
+CLOCK_RUNS = [(10e-9, 1500e-9), (1670e-9, 1750e-9), (1910e-9, 3320e-9)]
+WRITE_CODE = 100e-9
+WRITE_ENABLE = 120e-9
+WRITE_DISABLE = 1700e-9
+WRITE_WAKE = 1940e-9
+READY_CHECKS = [1490e-9, 3310e-9]
+POWER_WINDOW = (1510e-9, 1550e-9)
+PD_WINDOW = (1850e-9, 1900e-9)
+TONE_WINDOWS = [(1550e-9, 1575e-9), (3340e-9, 3365e-9)]
+MEASURE_WINDOWS = [(1558e-9, 1573e-9), (3348e-9, 3363e-9)]
+STOP = 3365e-9
 TONE_BREAKPOINTS = 25e-12
 
 
@@ -36,15 +41,15 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.9e} {v}" for t, v in points) + ")"
 
 
-def level_wave(changes, initial=0.0):
-    """Stepwise 0/vdd wave with 200 ps edges: changes is a list of (time, level 0 or 1).
+def level_wave(changes, initial=0.0, start=0.0):
+    """Stepwise 0/vdd wave with 200 ps edges: changes is a list of (time, level 0 or 1), counted from start.
 
     Where two changes fall at the same time the later one wins, so a write that
     ends as the next begins keeps its level instead of stepping back and forth.
     """
     final = {}
     for time, new in changes:
-        final[round(time, 15)] = new
+        final[round(start + time, 15)] = new
     points = [(0.0, f"{{{initial}*vdd}}")]
     level = initial
     last_edge = -EDGE
@@ -61,17 +66,17 @@ def level_wave(changes, initial=0.0):
     return pwl(points)
 
 
-def clock_wave():
+def clock_wave(start=0.0):
     changes = []
-    for start, stop in CLOCK_RUNS:
-        time = start
-        while time + PERIOD <= stop + 1e-15:
+    for first, last in CLOCK_RUNS:
+        time = first
+        while time + PERIOD <= last + 1e-15:
             changes += [(time, 1), (time + PERIOD / 2, 0)]
             time += PERIOD
-    return level_wave(changes)
+    return level_wave(changes, start=start)
 
 
-def write_waves(code):
+def write_waves(code, start=0.0):
     """we, addr and wdata for the CODE write, the enable, and the power-down and wake-up."""
     writes = [(WRITE_CODE, 0, code), (WRITE_ENABLE, 1, 1), (WRITE_DISABLE, 1, 0), (WRITE_WAKE, 1, 1)]
     we, addr, data = [], [], [[] for _ in range(4)]
@@ -80,25 +85,34 @@ def write_waves(code):
         addr.append((time, address))
         for bit in range(4):
             data[bit].append((time, (value >> bit) & 1))
-    return level_wave(we), level_wave(addr), [level_wave(bits) for bits in data]
+    return (level_wave(we, start=start), level_wave(addr, start=start),
+            [level_wave(bits, start=start) for bits in data])
 
 
-def tran_deck(corner, code):
+def tran_deck(corner, code, ramp):
     text = "lagoon-gain transient bench\n"
     text += rfbench.includes(corner, rfbench.ROOT / "spice/lna_top.spice",
                              rfbench.ROOT / "build/ctrl/lna_ctrl.spice")
     text += rfbench.surroundings().replace("vsupply supply 0 {vdd}",
-                                           f"vsupply supply 0 {pwl([(0, 0), (RAMP_END, '{vdd}')])}")
-    we, addr, data = write_waves(code)
-    # Breakpoints every 25 ps while the tone is on keep the steps short there
-    # (truncation error control alone reads the gain 1.8 dB low); the rest of
-    # the run needs no step cap.
+                                           f"vsupply supply 0 {pwl([(0, 0), (ramp, '{vdd}')])}")
+    we, addr, data = write_waves(code, ramp)
+
+    # The run's step cap is 10 ns, so the quiet ramp costs seconds. From the
+    # end of the ramp a breakpoint every 1 ns holds the steps the power and
+    # settling windows need, and every 25 ps while the tone is on (truncation
+    # error control alone reads the gain 1.8 dB low).
+    steps = [(0.0, 0)] + [(ramp + time, 0) for time in np.arange(0.0, STOP, 1e-9)]
     window_points = [(0.0, 0)]
     for start, stop in TONE_WINDOWS:
+        start, stop = ramp + start, ramp + stop
         window_points += [(start, 0), (start + EDGE, 1)]
-        window_points += [(time, 1) for time in np.arange(start + 2 * EDGE, stop, TONE_BREAKPOINTS)]
+        window_points += [(time, 1) for time in np.arange(start + 2 * EDGE, stop - TONE_BREAKPOINTS / 2, TONE_BREAKPOINTS)]
         window_points += [(stop, 1), (stop + EDGE, 0)]
     text += f"""
+* breakpoints only
+vsteps steps 0 {pwl(steps)}
+rsteps steps 0 1k
+
 * tone from a 50 ohm source, gated so the clock never runs under it
 vwindow window 0 {pwl(window_points)}
 btone emf 0 v = {TONE_EMF:.6e} * sin(2 * pi * {rfbench.FREQUENCY:.6e} * time) * v(window)
@@ -106,8 +120,8 @@ rsource emf rfin 50
 rload rfout 0 50
 
 * register interface through buf_2 cells with 200 ps edges
-vclk inclk 0 {clock_wave()}
-vrst inrst 0 {level_wave([(RESET_RELEASE, 1)])}
+vclk inclk 0 {clock_wave(ramp)}
+vrst inrst 0 {level_wave([(RESET_RELEASE, 1)], start=ramp)}
 vwe inwe 0 {we}
 vaddr inaddr 0 {addr}
 """
@@ -147,6 +161,12 @@ def record(time, values, window):
 def window_mean(time, values, window):
     time, values, inside = record(time, values, window)
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def window_peak(time, values, window):
+    """Largest value of a waveform inside a window."""
+    time, values, inside = record(time, values, window)
+    return float(values[inside].max())
 
 
 def own_current_ua(time, supply, reference, window):
@@ -190,6 +210,16 @@ def crossing(time, values, level, after):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ramp", type=float, default=SUPPLY_RAMP, help="supply ramp time in seconds")
+    arguments = parser.parse_args()
+    ramp = arguments.ramp
+    if not ramp > 0:
+        sys.exit(f"tran: the supply ramp must be positive, not {ramp:g} s")
+
+    def after_ramp(window):
+        return (ramp + window[0], ramp + window[1])
+
     corner = rfbench.corner_from_environment()
     session = Session()
     try:
@@ -201,13 +231,12 @@ def main():
         result = rfbench.pick_code(table)
 
         # whole macro from power-up at the corner
-        session.load(tran_deck(corner, result.code))
+        session.load(tran_deck(corner, result.code, ramp))
         session.command(f"option temp={corner.temp}")
-        session.command("save rfout ready xdut.pd xdut.code0 xdut.code1 xdut.code2 xdut.code3 vsupply#branch vrefmeter#branch xdut.xanalog.gate")
-        # No tmax: ngspice caps every step at the 1 ns print step, which the
-        # power and settling windows need. The tone windows carry their own
-        # breakpoints.
-        session.command(f"tran 1n {STOP}")
+        session.command("save rfout ready xdut.pd xdut.code0 xdut.code1 xdut.code2 xdut.code3 vsupply#branch "
+                        "vrefmeter#branch xdut.xanalog.gate xdut.xanalog.xesd.clamp_gate")
+        # No tmax: ngspice caps every step at the 10 ns print step
+        session.command(f"tran 10n {ramp + STOP}")
         time = session.vector("time").real
         vout = session.vector("rfout").real
         ready = session.vector("ready").real
@@ -216,6 +245,7 @@ def main():
         supply = -session.vector("vsupply#branch").real
         reference = session.vector("vrefmeter#branch").real
         gate = session.vector("xdut.xanalog.gate").real
+        clamp_gate = session.vector("xdut.xanalog.xesd.clamp_gate").real
     except (SpiceError, TrimError) as error:
         rfbench.run_log(session, corner, "ngspice.log")
         sys.exit(f"tran: {error}")
@@ -224,32 +254,38 @@ def main():
     # logic checks: a wrong state voids the run
     half = corner.vdd / 2
     for check in READY_CHECKS:
-        if np.interp(check, time, ready) < half:
-            sys.exit(f"tran: ready is low at {check * 1e9:.0f} ns, before the clock stops")
-        if np.interp(check, time, pd) > half:
-            sys.exit(f"tran: pd is high at {check * 1e9:.0f} ns")
-    seen = sum((np.interp(READY_CHECKS[0], time, bit) > half) << index for index, bit in enumerate(codes))
+        if np.interp(ramp + check, time, ready) < half:
+            sys.exit(f"tran: ready is low {check * 1e9:.0f} ns after the ramp, before the clock stops")
+        if np.interp(ramp + check, time, pd) > half:
+            sys.exit(f"tran: pd is high {check * 1e9:.0f} ns after the ramp")
+    seen = sum((np.interp(ramp + READY_CHECKS[0], time, bit) > half) << index for index, bit in enumerate(codes))
     if seen != result.code:
         sys.exit(f"tran: code pins hold {seen}, the trim picked {result.code}")
-    if np.interp(PD_WINDOW[0], time, pd) < half:
+    if np.interp(ramp + PD_WINDOW[0], time, pd) < half:
         sys.exit("tran: pd is low after CTRL was cleared")
-    if np.interp(PD_WINDOW[0], time, ready) > half:
+    if np.interp(ramp + PD_WINDOW[0], time, ready) > half:
         sys.exit("tran: ready is high after CTRL was cleared")
 
-    enable_edge = WRITE_ENABLE + PERIOD / 2
+    enable_edge = ramp + WRITE_ENABLE + PERIOD / 2
     ready_rise = crossing(time, ready, half, enable_edge)
     if ready_rise is None:
         sys.exit("tran: ready never rose after the enable")
-    gains = [tone_gain_db(time, vout, window) for window in MEASURE_WINDOWS]
+    gains = [tone_gain_db(time, vout, after_ramp(window)) for window in MEASURE_WINDOWS]
+    power_window = after_ramp(POWER_WINDOW)
+    pd_window = after_ramp(PD_WINDOW)
+    power_up = (0.0, ramp + RESET_RELEASE)
     figures = {
         "gain_db": min(gains),
         "gain_first_db": gains[0],
         "gain_rewake_db": gains[1],
-        "power_mw": window_mean(time, supply, POWER_WINDOW) * corner.vdd * 1e3,
-        "pd_current_ua": window_mean(time, supply, PD_WINDOW) * 1e6,
-        "pd_own_current_ua": own_current_ua(time, supply, reference, PD_WINDOW),
+        "power_mw": window_mean(time, supply, power_window) * corner.vdd * 1e3,
+        "pd_current_ua": window_mean(time, supply, pd_window) * 1e6,
+        "pd_own_current_ua": own_current_ua(time, supply, reference, pd_window),
         "wake_ns": (ready_rise - enable_edge) * 1e9,
-        "gate_at_ready_mv": settling_mv(time, gate, ready_rise, POWER_WINDOW),
+        "gate_at_ready_mv": settling_mv(time, gate, ready_rise, power_window),
+        "clamp_gate_power_up_v": window_peak(time, clamp_gate, power_up),
+        "supply_power_up_ma": window_peak(time, supply, power_up) * 1e3,
+        "clamp_gate_operating_mv": window_mean(time, clamp_gate, power_window) * 1e3,
         "code": result.code,
     }
     for name, value in figures.items():

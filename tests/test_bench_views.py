@@ -50,18 +50,18 @@ def test_missing_block_refused(tmp_path):
         rfbench.block_loads(corner)
 
 
-def test_protection_load_known_answer():
-    line, farad = rfbench.protection_load("xcore a b lna_core\ncesd_est rfin vss 300f\n")
-    assert line == "cesd_est rfin vss 300f"
-    assert farad == pytest.approx(300e-15)
-    assert rfbench.protection_load()[1] > 0
+def test_protection_resistor_known_answer():
+    line = rfbench.protection_resistor("xesd esd_rfin gate vdd vss lna_esd\nresd_est rfin esd_rfin 1.11\n")
+    assert line == "resd_est rfin esd_rfin 1.11"
+    assert rfbench.protection_resistor().split()[1:3] == ["rfin", "esd_rfin"]
 
 
-@pytest.mark.parametrize("text", ["", "cesd_est rfin vss 0.3p\n", "cesd_est rfin vss\n",
-                                  "cesd_est rfin vss 300f\ncesd_est rfin vss 150f\n"])
-def test_protection_load_missing_or_garbled(text):
+@pytest.mark.parametrize("text", ["", "resd_est rfin esd_rfin one\n", "resd_est rfin esd_rfin\n",
+                                  "resd_est esd_rfin rfin 1.11\n", "resd_est rfin esd_rfin 0\n",
+                                  "resd_est rfin esd_rfin 1.11\nresd_est rfin esd_rfin 2\n"])
+def test_protection_resistor_missing_or_garbled(text):
     with pytest.raises(SystemExit):
-        rfbench.protection_load(text)
+        rfbench.protection_resistor(text)
 
 
 def test_source_path_runs_from_the_source_pin_to_vss():

@@ -161,3 +161,32 @@ def test_window_mean_refuses_bad_input():
         tran.window_mean(time, current, (1650e-9, 1610e-9))
     with pytest.raises(tran.SpiceError, match="outside the record"):
         tran.window_mean(time, current, (1610e-9, 1700e-9))
+
+
+def test_window_peak_known_answer_both_orders():
+    time = ramp(0.0, 1e-6, 1001)
+    rising = tran.np.linspace(0.0, 2.0, time.size)
+    falling = rising[::-1]
+    assert tran.window_peak(time, rising, (0.2e-6, 0.6e-6)) == pytest.approx(1.2, abs=0.005)
+    assert tran.window_peak(time, falling, (0.2e-6, 0.6e-6)) == pytest.approx(1.6, abs=0.005)
+
+
+def test_window_peak_refuses_bad_input():
+    time = ramp(0.0, 1e-6, 1001)
+    wave = tran.np.zeros_like(time)
+    wave[500] = tran.np.nan
+    with pytest.raises(tran.SpiceError, match="NaN"):
+        tran.window_peak(time, wave, (0.2e-6, 0.6e-6))
+    with pytest.raises(tran.SpiceError, match="outside the record"):
+        tran.window_peak(time, tran.np.zeros_like(time), (0.5e-6, 2e-6))
+
+
+def test_clock_and_writes_follow_the_ramp():
+    offset = 10e-6
+    plain, _ = points(tran.clock_wave())
+    shifted, _ = points(tran.clock_wave(offset))
+    assert shifted[1:] == pytest.approx([time + offset for time in plain[1:]])
+    assert shifted[1] == pytest.approx(offset + tran.CLOCK_RUNS[0][0])
+    we, _, _ = tran.write_waves(5, offset)
+    times, _ = points(we)
+    assert times[1] == pytest.approx(offset + tran.WRITE_CODE)
