@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BENCH ?= sp
 CORNER ?= tt
 
-.PHONY: all build netlists ctrl layout model model-sweep venv test bench signoff check decoupling-check ls-runs crossing-runs dac-compliance core-views plots clean logic flow
+.PHONY: all build netlists ctrl layout model model-sweep venv test bench signoff check decoupling-check ls-runs crossing-runs dac-compliance core-views clamp-ramp plots clean logic flow
 
 all: build
 
@@ -119,6 +119,13 @@ ls-runs: venv build
 	mkdir -p build/signoff
 	$(call design_run,signoff/lna.toml,sp,tt$(comma)ss_hot,-D source_inductance=0.3n,ls_0p3)
 	$(call design_run,signoff/lna.toml,sp,tt$(comma)ss_hot,-D source_inductance=0.5n,ls_0p5)
+
+# The tran bench with the supply rising in 100 ns instead of 10 us: the
+# protection's clamp fires, holds vdd down for about a microsecond and lets go,
+# and the macro must work afterwards
+clamp-ramp: venv build
+	mkdir -p build/signoff
+	$(call design_run,signoff/lna.toml,tran,tt,-D supply_ramp=100e-9,clamp_ramp)
 
 # Every bench, the blocks' own included, at the crossings the specification's
 # ranges allow beyond the sign-off's corners (fast and hot at low supply,

@@ -31,7 +31,9 @@ echo "leakage_na = $&leakage_na"
 alterparam supply_ohm=1e12
 alterparam zap_amps=1.33
 reset
-tran 0.1n 400n 0 1n
+* The record ends as the pulse falls: the clamp's body nodes chatter at
+* microvolts once the current is gone, and ngspice then steps in picoseconds
+tran 0.1n 178n 0 1n
 meas tran pad_peak_v max v(pad)
 meas tran clamp_peak_v max v(vdd)
 let clamp_gate_volts = v(xesd.clamp_gate)

@@ -1,17 +1,4 @@
 * lagoon-gain HBM zap on rfin: M1's largest gate-source and gate-drain voltage
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/spice/ind_q15.spice
-.include $ROOT/spice/lna_analog.spice
-
-* The blocks' estimated wire loads, a few fF each, stand only beside
-* schematic views and cannot move a zap; empty here in both views
-.subckt lna_core_loads rfin lg_in gate source drain rfout cascode_source cascode_gate vss
-.ends
-.subckt lna_mirror_loads nbias gate vss
-.ends
-.subckt lna_dac_loads iref nbias vss
-.ends
-
 * HBM network: 100 pF charged to the zap voltage is written as an uncharged
 * 100 pF behind a step, whose 10 ns ramp gives the current its rise
 .param zap=2000
@@ -38,11 +25,9 @@ Rcode2 code2 vss 1Meg
 Rcode3 code3 vss 1Meg
 Rpd pd vss 1Meg
 
-* abstol 1 uA against currents of amperes: the kit's plain diode models hold
-* a series resistance near 1e-10 ohm, so a secondary diode conducting a few
-* mA otherwise forces sub-picosecond steps for the whole zap. Set here, not in
-* .control, so that reset keeps it.
-.option method=gear abstol=1e-6
+* Gear integration for the zap's sharp corners, set here and not in .control
+* so that reset keeps it
+.option method=gear
 
 .control
 set num_threads=1
@@ -50,12 +35,6 @@ let gate_source_worst = 0
 let gate_drain_worst = 0
 let clamp_worst = 0
 let pad_worst = 0
-
-* A zap that lifts a floating rail past 8 V has already failed (the clamp
-* holds it near 2.3 V) and would run on into junction breakdown at a crawl,
-* so the record stops there
-stop when v(vdd) > 8
-stop when v(vss) < -8
 
 foreach vss_ohm 1e-3 1e9
   let vdd_ohm = 1e6 / $vss_ohm
@@ -69,6 +48,12 @@ foreach vss_ohm 1e-3 1e9
     alterparam vdd_to_ground=$&vdd_ohm
     alterparam zap=$zap
     reset
+
+    * A zap that lifts a floating rail past 8 V has already failed (the clamp
+    * holds it near 2.3 V) and would run on into junction breakdown at a
+    * crawl, so the record stops there. reset clears the conditions.
+    stop when v(vdd) > 8
+    stop when v(vss) < -8
     tran 0.1n 1u 0 1n
 
     * M1's gate, source and drain (cascode_source) as lna_analog joins them

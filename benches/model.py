@@ -112,7 +112,7 @@ def inductor_deck(corner):
 
 def protection_deck(corner, gate):
     """lna_esd biased as in the amplifier, with an AC probe on its rfin and on its gate."""
-    text = f"lagoon-gain protection block run\n.include {corner.header}\n.include {corner.netlist}\n"
+    text = f"lagoon-gain protection block run\n.include {corner.header}\n.include {rfbench.cells_file(corner)}\n"
     text += f"""vvdd vdd 0 {corner.vdd:.6g}
 irfin 0 rfin dc 0 ac 1
 rrfin_dc rfin 0 1g

@@ -111,13 +111,52 @@ def block_loads(corner, names=DRAWN):
     return path
 
 
+KIT_DIODES = ("sky130_fd_pr__diode_pw2nd_05v5", "sky130_fd_pr__diode_pd2nw_05v5")
+
+
+def diodes_without_resistance(text):
+    """The cells text with rs_int=0 on every one of the kit's plain 5 V diodes.
+
+    Their models put 600e-12 / area ohm in series, a few picoohm for these
+    diodes, which ngspice solves as an extra node of about 1e11 S; a transient
+    then takes four to five times the Newton iterations. The kit's own ESD
+    diode models instance the same models with rs_int=0.
+    """
+    lines = text.splitlines()
+    found = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0][0].lower() != "x" or not any(word in KIT_DIODES for word in words):
+            continue
+        if any(word.lower().startswith("rs_int") for word in words):
+            raise ValueError(f"a diode already sets rs_int: {line!r}")
+        if index + 1 < len(lines) and lines[index + 1].startswith("+"):
+            raise ValueError(f"a diode continues on the next line: {line!r}")
+        lines[index] = line + " rs_int=0"
+        found += 1
+    if not found:
+        raise ValueError("the cells hold none of the kit's 5 V diodes")
+    return "\n".join(lines) + "\n"
+
+
+def cells_file(corner):
+    """The signoff cells file with the protection's diodes written as the kit's ESD models write them."""
+    try:
+        text = diodes_without_resistance(corner.netlist.read_text())
+    except ValueError as error:
+        sys.exit(f"bench: {error}")
+    path = corner.folder / "cells_diodes.spice"
+    path.write_text(text)
+    return path
+
+
 def includes(corner, *extra, analog=None):
     cells = pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     try:
         loads = block_loads(corner)
     except ValueError as error:
         sys.exit(f"bench: {error}")
-    files = [corner.header, corner.netlist, cells, ROOT / "spice/ind_q15.spice",
+    files = [corner.header, cells_file(corner), cells, ROOT / "spice/ind_q15.spice",
              analog or ROOT / "spice/lna_analog.spice", loads, *extra]
     for path in files:
         if not Path(path).is_file():

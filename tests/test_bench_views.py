@@ -69,3 +69,24 @@ def test_source_path_runs_from_the_source_pin_to_vss():
     assert [line.split()[0] for line in lines] == ["xls", "lsource_est", "rsource_est"]
     assert lines[0].split()[1] == "source" and lines[-1].split()[2] == "vss"
     assert lines[0].split()[2] == lines[1].split()[1] and lines[1].split()[2] == lines[2].split()[1]
+
+
+def test_diode_resistance_known_answer():
+    text = ("* lna_esd, extracted by Magic\n.subckt lna_esd rfin gate vdd vss\n"
+            "X6 rfin vdd sky130_fd_pr__diode_pd2nw_05v5 perim=81 area=20\n"
+            "X7 vdd clamp_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15\n"
+            "X32 vss rfin sky130_fd_pr__diode_pw2nd_05v5 perim=81 area=20\n.ends\n")
+    lines = rfbench.diodes_without_resistance(text).splitlines()
+    assert lines[2] == "X6 rfin vdd sky130_fd_pr__diode_pd2nw_05v5 perim=81 area=20 rs_int=0"
+    assert lines[3] == "X7 vdd clamp_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15"
+    assert lines[4].endswith("area=20 rs_int=0")
+
+
+@pytest.mark.parametrize("text", [
+    "X1 a b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n",
+    "X6 rfin vdd sky130_fd_pr__diode_pd2nw_05v5 perim=81 area=20 rs_int=0\n",
+    "X6 rfin vdd sky130_fd_pr__diode_pd2nw_05v5\n+ perim=81 area=20\n",
+])
+def test_diode_resistance_refuses_what_it_cannot_read(text):
+    with pytest.raises(ValueError):
+        rfbench.diodes_without_resistance(text)
