@@ -536,6 +536,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--transistor-two-tone", choices=("tt", "always", "never"), default="tt",
                         help="where the whole LNA's own two-tone runs beside the model's")
+    parser.add_argument("--small-signal", action="store_true",
+                        help="the block runs and the model's S21 and NF only, without the linearity runs")
     args = parser.parse_args()
 
     corner = rfbench.corner_from_environment()
@@ -575,27 +577,39 @@ def main():
         parameters["g_gate"] += protection_gate.real
         linear_protection = linear_protection_copy(corner, protection_rfin, protection_gate)
 
-        # compression of the transistors, then the cubic term from the schematic core
-        outputs, gate_per_volt = staircase(session, corner, code, linear_protection)
-        p1db = linearity.input_p1db(STAIRCASE_DBM, outputs)
-        levels = linearity.two_tone_levels(p1db)
-        parameters["gm3"], core_slope = core_cubic(session, corner, bias, levels, gate_per_volt,
-                                                   parameters["gm"] + 1j * OMEGA * parameters["c_m"])
-
-        # the model: S21, NF and its own two-tone
+        # the model's S21 and NF
         session.load(model_deck(corner, parameters))
         session.command(f"option temp={corner.temp}")
         s21_model = rfbench.s21_at_carrier(session)
         nf_model, _ = rfbench.noise_figure(session)
         contributions = model_noise_shares(session)
-        model_tones = []
-        for dbm in levels:
-            deck = model_deck(corner, parameters, two_tone_source(dbm), "model_two_tone")
-            model_tones.append(two_tone_dbm(run_two_tone(session, deck, corner.temp, "rfout")))
-        model_slope, model_iip3 = linearity.intercept(levels, *zip(*model_tones))
 
-        transistor_tones = []
-        if args.transistor_two_tone == "always" or (args.transistor_two_tone == "tt" and corner.typical):
+        # compression of the transistors, the cubic term from the schematic
+        # core, and the model's own two-tone
+        levels, model_tones, transistor_tones, outputs = [], [], [], []
+        if not args.small_signal:
+            outputs, gate_per_volt = staircase(session, corner, code, linear_protection)
+            p1db = linearity.input_p1db(STAIRCASE_DBM, outputs)
+            levels = linearity.two_tone_levels(p1db)
+            parameters["gm3"], core_slope = core_cubic(session, corner, bias, levels, gate_per_volt,
+                                                       parameters["gm"] + 1j * OMEGA * parameters["c_m"])
+            for dbm in levels:
+                deck = model_deck(corner, parameters, two_tone_source(dbm), "model_two_tone")
+                model_tones.append(two_tone_dbm(run_two_tone(session, deck, corner.temp, "rfout")))
+            model_slope, model_iip3 = linearity.intercept(levels, *zip(*model_tones))
+            figures.update({
+                "iip3_dbm": model_iip3,
+                "im3_slope_model": model_slope,
+                "im3_slope": core_slope,
+                "p1db_dbm": p1db,
+                "level_high_dbm": levels[-1],
+                "level_mid_dbm": levels[1],
+                "level_low_dbm": levels[0],
+                "gm3_ma_per_v3": parameters["gm3"] * 1e3,
+            })
+
+        if not args.small_signal and (args.transistor_two_tone == "always"
+                                      or (args.transistor_two_tone == "tt" and corner.typical)):
             for dbm in levels:
                 deck = transistor_tran_deck(corner, code, two_tone_source(dbm), "transistor_two_tone")
                 transistor_tones.append(two_tone_dbm(run_two_tone(session, deck, corner.temp, "rfout")))
@@ -605,7 +619,8 @@ def main():
         rfbench.run_log(session, corner, "ngspice.log")
         sys.exit(f"model: {error}")
     rfbench.run_log(session, corner, "ngspice.log")
-    write_records(corner.folder, parameters, levels, model_tones, transistor_tones, outputs)
+    if not args.small_signal:
+        write_records(corner.folder, parameters, levels, model_tones, transistor_tones, outputs)
 
     print("model parameters from the block runs:")
     for name, value in parameters.items():
@@ -621,16 +636,10 @@ def main():
         "s21_error_db": abs(s21_model - s21_transistors),
         "nf_db": nf_model,
         "nf_transistors_db": nf_transistors,
-        "iip3_dbm": model_iip3,
-        "im3_slope_model": model_slope,
-        "im3_slope": core_slope,
-        "p1db_dbm": p1db,
-        "level_high_dbm": levels[-1],
-        "level_mid_dbm": levels[1],
-        "level_low_dbm": levels[0],
         "gm_ms": parameters["gm"] * 1e3,
-        "gm3_ma_per_v3": parameters["gm3"] * 1e3,
         "drain_current_ma": bias["id"] * 1e3,
+        "protection_rfin_ff": protection_rfin.imag / OMEGA * 1e15,
+        "protection_gate_ff": protection_gate.imag / OMEGA * 1e15,
         "code": code,
     })
     for name, value in figures.items():

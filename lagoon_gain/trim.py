@@ -12,7 +12,7 @@ import numpy
 # every analog block extracted, from the sp bench's trim table at tt. The sp
 # bench's row trim_target fails when its own code-8 reading moves more than
 # 0.1 dB from this value.
-TYPICAL_S21_DB = 14.05
+TYPICAL_S21_DB = 14.19
 
 # Reading checks
 WINDOW_BELOW_DB = 4.0

@@ -25,22 +25,22 @@ module lna_analog_model (
     // S21 at 2.4 GHz (dB), the tt sp-bench trim table of the extracted blocks
     function automatic real table_gain_db(input logic [3:0] value);
         case (value)
-            4'd0:  return 12.46;
-            4'd1:  return 12.73;
-            4'd2:  return 12.97;
-            4'd3:  return 13.18;
-            4'd4:  return 13.39;
-            4'd5:  return 13.57;
-            4'd6:  return 13.74;
-            4'd7:  return 13.90;
-            4'd8:  return 14.05;
-            4'd9:  return 14.19;
-            4'd10: return 14.32;
-            4'd11: return 14.44;
-            4'd12: return 14.55;
-            4'd13: return 14.66;
-            4'd14: return 14.76;
-            4'd15: return 14.85;
+            4'd0:  return 12.55;
+            4'd1:  return 12.82;
+            4'd2:  return 13.07;
+            4'd3:  return 13.29;
+            4'd4:  return 13.50;
+            4'd5:  return 13.69;
+            4'd6:  return 13.87;
+            4'd7:  return 14.03;
+            4'd8:  return 14.19;
+            4'd9:  return 14.33;
+            4'd10: return 14.46;
+            4'd11: return 14.59;
+            4'd12: return 14.70;
+            4'd13: return 14.81;
+            4'd14: return 14.91;
+            4'd15: return 15.01;
             default: return PowerDownGainDb;
         endcase
     endfunction
