@@ -50,7 +50,8 @@ def main():
     session = Session()
     try:
         rfbench.start(session)
-        lines = session.load(hbm_deck(corner))
+        # a zap that passes its stop condition pauses, as the deck asks
+        lines = session.load(hbm_deck(corner), expected=("doAnalyses: pause requested",))
         figures = printed_figures(lines)
     except SpiceError as error:
         rfbench.run_log(session, corner, "ngspice.log")

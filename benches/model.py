@@ -130,10 +130,13 @@ xesd rfin gate vdd 0 lna_esd
 def linear_protection_copy(corner, rfin_admittance, gate_admittance):
     """A copy of lna_analog with lna_esd as its small-signal capacitances at the corner.
 
-    Only the compression staircase takes it. Its top steps swing rfin past
+    The compression staircase takes it because its top steps swing rfin past
     0.1 V below vss, where ngspice integrates the kit's pw2nd diode's sidewall
-    charge with the bottom junction's coefficient. The charge steps by about
-    6 fC and the transient stops with a time step too small.
+    charge with the bottom junction's coefficient: the charge steps by about
+    6 fC and the transient stops with a time step too small. The amplifier's
+    own two-tone takes it because the clamp's 400 extracted fingers more than
+    double its CPU time; at its levels rfin and the gate swing a few tens of
+    mV, where the diodes act as their capacitances.
     """
     lines = (rfbench.ROOT / "spice/lna_analog.spice").read_text().splitlines()
     found = [index for index, line in enumerate(lines) if line.split()[:1] == ["xesd"]]
@@ -611,7 +614,8 @@ def main():
         if not args.small_signal and (args.transistor_two_tone == "always"
                                       or (args.transistor_two_tone == "tt" and corner.typical)):
             for dbm in levels:
-                deck = transistor_tran_deck(corner, code, two_tone_source(dbm), "transistor_two_tone")
+                deck = transistor_tran_deck(corner, code, two_tone_source(dbm), "transistor_two_tone",
+                                            linear_protection)
                 transistor_tones.append(two_tone_dbm(run_two_tone(session, deck, corner.temp, "rfout")))
             figures["im3_slope_transistors"], figures["iip3_transistors_dbm"] = (
                 linearity.intercept(levels, *zip(*transistor_tones), check_slope=False))

@@ -8,8 +8,7 @@ weak inversion (0.0125 mA/um), so its gm follows the bias current and the trim
 can move the gain. Lg and Ls match the input together with Cex, a 0.08 pF MIM
 capacitor across M1's gate and source. Ls (0.4 nH) with M1's source path brings
 the input's real part to about 50 ohm, and Lg (9.4 nH) resonates the input in
-the band with 300 fF on rfin, the estimated load of the ESD protection that will
-sit there, beside the 100 fF pad. Ld with R_damp across it loads the drain, and
+the band with the ESD protection on rfin beside the 100 fF pad. Ld with R_damp across it loads the drain, and
 a series Cs with a shunt Cp match the output to 50 ohm with a loaded Q near 2,
 best a little above the band. The input alone tilts S21 down across the band,
 because the drain's short-circuit current falls as 1/f, and the output rises
@@ -28,13 +27,25 @@ M1 carries 3.0 mA. Code 0 gives 0.67 I_nom, code 8 gives I_nom and code 15 gives
 a dump load that copies M3, so the DAC draws the same current at every code. A
 power-down switch pulls the DAC's PMOS gate line to vdd and nbias to vss.
 
-The core, the mirror, the DAC and the power-down switch are drawn in Magic.
-Unless another run is named, every figure in this datasheet comes from ``signoff
-run signoff/lna.toml`` of this revision, with those four blocks extracted
-(capacitance only), and lna_ctrl synthesised to kit cells. Three estimates
-computed from the drawn shapes stand in lna_analog for what a capacitance-only
-extraction cannot see: M1's gate resistance (1.7 ohm), M1's source path to the
-vss plane under Ls (1.4 ohm and 27 pH), and the protection's 300 fF on rfin.
+rfin is the one pin that reaches a gate, and lna_esd protects it: a primary
+diode from rfin to vdd (diode_pd2nw_05v5) and one from vss to rfin
+(diode_pw2nd_05v5), each six stripes of 0.5 x 40 um beside the pin, a secondary
+pair of 0.5 x 5 um diodes on M1's gate, and an RC-triggered clamp from vdd to
+vss. The clamp is a 2000 um nfet_01v8 whose gate an inverter drives from a
+195 kohm and 5.4 pF trigger (about 1 us). In a zap the positive current runs
+through the upper diode into vdd and through the clamp to vss, the negative
+through the clamp and the lower diode, and the secondary pair keeps the edge
+that Cin passes through Lg off M1's oxide.
+
+The core, the mirror, the DAC, the power-down switch and the protection are
+drawn in Magic. Unless another run is named, every figure in this datasheet
+comes from ``signoff run signoff/lna.toml`` of this revision, with those five
+blocks extracted (capacitance only), and lna_ctrl synthesised to kit cells.
+Three estimates stand in lna_analog for what a capacitance-only extraction and
+the kit's plain diode models cannot see: M1's gate resistance (1.7 ohm) and
+M1's source path to the vss plane under Ls (1.4 ohm and 27 pH), both computed
+from the drawn shapes, and the primary diodes' series resistance at amperes
+(1.11 ohm, the value of the kit's own ESD diode models).
 Figures marked "model" come from the Verilog-A model (model/lna.va) that the
 model bench builds from block runs at the same corner. The README's table gives
 the schematic figure beside each extracted one.
@@ -50,7 +61,8 @@ Ports
      - description
    * - rfin, rfout
      - analog
-     - 50 ohm RF input and output, AC coupled inside
+     - 50 ohm RF input and output, AC coupled inside; rfin carries the ESD
+       protection (2 kV HBM, both polarities)
    * - vdd, vss
      - supply
      - 1.71 to 1.89 V
@@ -501,11 +513,13 @@ the gate voltage and the bias network's admittance. The core, with a voltage
 source on each of its six RF ports, gives its admittance matrix at 2.4 GHz and
 the drain's short-circuit noise, from which gm, the capacitances and gamma
 follow. The lumped inductors give L and R, Lg with the gate resistance and Ls
-with the source path's estimate in series. The protection's 300 fF joins the
-rfin pad. gm3 comes from a two-tone run of the
+with the source path's estimate in series. lna_esd, biased as in the amplifier,
+gives its capacitance at rfin (through resd_est) and at the gate, which join the
+rfin pad and the gate's shunt. gm3 comes from a two-tone run of the
 schematic core at 2.40 and 2.41 GHz, its gate driven and its source and drain
 returned through Ls, Ld and the output port. The levels are set from a
-single-tone compression sweep of the whole amplifier first: three levels 5 dB
+single-tone compression sweep of the whole amplifier first, with lna_esd as its
+small-signal capacitances (see Design failures, on the diodes' sidewall charge): three levels 5 dB
 apart, the highest 10 dB under the input P1dB (-23.6, -28.6 and -33.6 dBm per
 tone at tt), where the core's IM3 slope reads 2.91 at tt (2.83 to 3.08 at the
 other corners, within 3.0 plus or minus 0.3). The model's S21 is then compared with the whole
@@ -600,9 +614,13 @@ remain:
 
 - The macro itself is not assembled in layout. The wires between the blocks are
   5 fF estimates in lna_analog, and the macro's area is an estimate.
-- rfin has no ESD protection yet. The input is matched with 300 fF on rfin,
-  the protection's estimated load, which the drawn protection's extraction will
-  replace.
+- The ESD figures are simulations on the kit's models. No model here covers
+  snapback or the diodes at amperes (the 1.11 ohm is the kit's ESD models'), and
+  no breakdown figure of the thin oxide is on this machine, so the 4.0 V bound
+  on M1's gate is a margin, not a measured breakdown. CDM is not simulated.
+- The compression staircase of the model bench takes lna_esd as its
+  small-signal capacitances, because ngspice-45 stops on the kit diode's
+  sidewall charge once rfin swings 0.1 V below vss.
 - The model is compared with the transistors at 2.4 GHz only; its IIP3 is 0.2 dB
   above the amplifier's own two-tone at tt, and that two-tone runs at tt only.
 - M1's gate resistance and source path are estimates computed from the drawn

@@ -7,12 +7,13 @@ reviews read the first complete circuit (R3), the plan for layout, model and
 logic (R4), the signed-off macro (R5), the plan for the output network, ESD
 protection and the macro (R6), the revision that matched the output (R7) and
 the plan for the repairs and the receive mixer (R8). The table keeps each
-finding, the fix, and the test or run that covers it today. R6-1, R6-2, R6-5,
-R6-6, R5-9 and R8-2 to R8-5 belong to later parts of the plan.
+finding, the fix, and the test or run that covers it today. R6-1, R6-5, R5-9
+and R8-2 to R8-5 belong to later parts of the plan.
 
 Unless a row says otherwise, figures come from ``signoff run signoff/lna.toml``
-with lna_core, lna_mirror, lna_dac and lna_pd extracted by Magic (capacitance
-only) and the protection's 300 fF estimate on rfin. Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
+with lna_core, lna_mirror, lna_dac, lna_pd and lna_esd extracted by Magic
+(capacitance only). Rows of R7 that name the protection's 300 fF estimate on rfin
+were measured before lna_esd replaced it. Schematic figures come from ``signoff sim signoff/lna.toml sp dac tran
 --schematic``.
 
 .. list-table::
@@ -340,8 +341,12 @@ only) and the protection's 300 fF estimate on rfin. Schematic figures come from 
    * - R6-2
      - high
      - The kit's plain diodes pass an ESD diode of any size.
-     - Diodes sized by rule, the ESD models' series resistance, secondary diodes.
-     - A later part of the plan; on signoff/pending as lna_esd.
+     - Primary diodes sized at 10 mA of HBM peak per um of perimeter (133 um for
+       1.33 A; 486 um drawn), the ESD models' 1.11 ohm in series as resd_est in
+       lna_analog, and a secondary pair on M1's gate (5 fF, taken out of Cex).
+     - Rows hbm_gate_source and hbm_gate_drain (2 kV both polarities, vss and then
+       vdd grounded): at most 3.11 V at ss_cold against 4.0 V. Row esd_pad_peak on
+       lna_esd alone: 4.64 to 4.74 V against 5.0 V. Met.
    * - R6-3
      - high
      - The input alone tilts S21 down by 0.31 dB across the band, so a centred output
@@ -368,7 +373,8 @@ only) and the protection's 300 fF estimate on rfin. Schematic figures come from 
      - low
      - A swapped ESD trigger is no silent slip.
      - The ESD fault draws the trigger capacitor a hundred times too small.
-     - A later part of the plan; on signoff/pending as lna_esd.
+     - Fault esd_trigger_cap_small: hbm_gate_source reads 5.4 V at tt and fails, the
+       record stopping when vdd passes 8 V. Caught.
    * - R6-7
      - low
      - M3 as one row of M1 in four rows of 30 fingers makes the ratio 4.

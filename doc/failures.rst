@@ -460,3 +460,71 @@ row needed, and put codes 0 and 1 outside the trim's reading window at tt. With
 the step back at I_nom / 24 (0.67 to 1.29), ss with res and cap low saturates at
 code 15 with 0.12 dB left against the 1.0 dB of trim_hold, and every code of
 every lock corner reads within -1.9 and +0.8 dB of the target.
+
+Power-up ramp fires the clamp
+-----------------------------
+With lna_esd in the macro, the tran bench's 100 ns supply ramp looked like a zap
+to the clamp. The trigger stayed low, the clamp held vdd at 1.32 V through the
+bench's 1 ohm feed for most of a microsecond, and the bench ran past its 20
+minute limit at tt.
+
+Fix: the tran bench ramps vdd over 10 us, as an SoC supply does, with a step cap
+of 10 ns on the ramp and a breakpoint every 1 ns after it. The clamp's gate then
+peaks at 0.21 V during the ramp at tt (extracted), and the ramp costs about 1,000
+time points. ``make clamp-ramp`` keeps the 100 ns case as a record.
+
+Kit diodes and picosecond steps
+-------------------------------
+The first hbm runs took minutes per zap, and the tran bench took five times its
+old CPU time. The kit's plain diode models put 600e-12 / area ohm in series, a
+few picoohm for these diodes. ngspice solves that as an extra node of about
+1e11 S, and a diode near or in conduction then needs dozens of Newton iterations
+a step (26,300 iterations for 681 steps in the first 100 ns of a zap on the
+extracted block). With rs_int=0 on the diodes, as the kit's own ESD models
+instance them, the same 100 ns took 926 iterations and 6.5 s instead of 141 s.
+
+Fix: the command benches include the cells with rs_int=0 on every kit diode
+(rfbench.diodes_without_resistance). The hbm deck runs under a command bench for
+this reason instead of as a plain deck.
+
+Diode sidewall charge past 0.1 V forward
+----------------------------------------
+The model bench's compression staircase stopped at -7.5 dBm with "timestep too
+small". rfin swings past 0.1 V below vss there, and ngspice-45 computes a
+diode's sidewall charge beyond fcs times its sidewall potential (0.1 V for
+diode_pw2nd_05v5) with the bottom junction's coefficient instead of the
+sidewall's. The charge steps by about 6 fC at the boundary. A voltage ramp across
+one 120 um2 diode shows it directly: 3.7 uA of displacement current below 0.1 V
+and 1.12 mA above. Zeroing rs_int does not help, and no option of gear, trtol,
+chgtol or reltol got past it.
+
+Fix: the staircase alone takes lna_esd as its small-signal capacitances at the
+corner, measured by the model bench's protection block run. The staircase only
+places the two-tone levels. The hbm zaps cross the boundary too, once each way
+at most; they complete at every corner, and their figures come from the
+kilovolt-scale currents, not from femtocoulombs.
+
+hbm deck options lost on reset
+------------------------------
+The first hbm deck set its options in .control and looped over the zaps with
+alterparam and reset. reset restores the netlist's options, so every zap but
+the first ran with the default tolerances, and alterparam read 1G as 1, so vdd
+was grounded through 1 ohm in the zap meant to float it. The string compare of
+the loop variable read ``vss`` as a vector name.
+
+Fix: the options sit in a .option line, the grounds loop over plain numbers
+(1e-3 and 1e9 ohm), and each zap sets its stop conditions after its reset.
+
+Wiring load of the protection on rfin
+-------------------------------------
+The primary diodes were sized at 3.6 times the perimeter rule so that their
+junctions alone would carry about the 300 fF the input was matched for. The
+extraction adds 276 fF of wiring on rfin (137 fF to vss and 138 fF to vdd), of
+which about 150 fF sits in the generator's stripe-and-ring geometry and 110 fF
+in the straps along the stripes. The pad then carries about 0.55 pF. At tt
+(extracted) S11 reads -14.6, -17.4 and -21.3 dB across the band against -14.9,
+-16.3 and -16.8 dB with the 300 fF estimate, and NF 2.29 dB against 2.09 dB with
+the estimate and 1.97 dB with no protection at all. Every row holds, so the
+input network was not retuned. Rollett K's minimum fell from 7.8 to 1.7 at tt
+near 0.8 GHz, where the pad's coupling to vdd meets the supply feed's
+resonance.

@@ -110,8 +110,8 @@ def _strings(pointer):
     return names
 
 
-def error_lines(lines):
-    """The lines of ngspice output that report an error."""
+def error_lines(lines, expected=()):
+    """The lines of ngspice output that report an error, less those the caller expects."""
     found = []
     for line in lines:
         text = line
@@ -120,7 +120,8 @@ def error_lines(lines):
                 text = text[len(stream):]
                 break
         if any(pattern.search(text.strip()) for pattern in _ERROR_PATTERNS):
-            found.append(line)
+            if not any(text.strip() == wanted for wanted in expected):
+                found.append(line)
     return found
 
 
@@ -159,8 +160,12 @@ class Session:
         self.exit_status = status
         return 0
 
-    def command(self, text):
-        """Run one ngspice command and return the lines it printed."""
+    def command(self, text, expected=()):
+        """Run one ngspice command and return the lines it printed.
+
+        expected holds whole lines that would read as errors but that the
+        caller asked for, such as the pause of a stop condition.
+        """
         if self.exit_status is not None:
             raise SpiceError(
                 f"ngspice stopped with status {self.exit_status} after an earlier error, "
@@ -174,7 +179,7 @@ class Session:
         start = len(self.log)
         status = self._library.ngSpice_Command(text.encode())
         lines = self.log[start:]
-        errors = error_lines(lines)
+        errors = error_lines(lines, expected)
 
         # ngspice asks to be unloaded after this, so the session stays closed
         if self.exit_status is not None:
@@ -186,7 +191,7 @@ class Session:
             raise SpiceError(f"{text!r} failed: " + " | ".join(errors[:6] or lines[-4:] or ["no output"]))
         return lines
 
-    def load(self, path):
+    def load(self, path, expected=()):
         """Source a deck file and return the lines it printed."""
         path = os.path.abspath(os.fspath(path))
         if not os.path.isfile(path):
@@ -195,7 +200,7 @@ class Session:
         # A missing file stops ngspice for good, and a path with a space reads as missing
         if any(character.isspace() for character in path):
             raise SpiceError(f"ngspice cannot source a path with white space: {path}")
-        return self.command(f"source {path}")
+        return self.command(f"source {path}", expected)
 
     def vector(self, name, plot=None):
         """A copy of a vector, complex if ngspice holds it complex."""

@@ -143,6 +143,15 @@ def test_error_lines():
     assert spice.error_lines(flagged + benign) == flagged
 
 
+def test_error_lines_pass_only_the_expected_line():
+    pause = "stderr doAnalyses: pause requested"
+    timestep = "stderr doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-22"
+    expected = ("doAnalyses: pause requested",)
+    assert spice.error_lines([pause, timestep], expected) == [timestep]
+    assert spice.error_lines([pause], ()) == [pause]
+    assert spice.error_lines([pause + " twice"], expected) == [pause + " twice"]
+
+
 # Controlled exit, in a child process because it closes the session for good
 EXIT_RUN = """
 import json, sys

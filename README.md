@@ -8,10 +8,11 @@ device is 240 um wide in fingers of 1 um at 3 mA, near weak inversion, where its
 gm follows the bias current. A 4-bit current-steering DAC sets that current
 through a cascoded replica mirror, which also makes the cascode bias. The tester
 picks the code at 27 C and 1.8 V so that the gain lands on its typical value,
-and a small register block holds the code and the enable. The input is matched
-to 50 ohm in the band with 300 fF on rfin, the estimated load of the ESD
-protection that comes next, and the output a little above the band, so that S21
-stays flat across 2.400 to 2.4835 GHz.
+and a small register block holds the code and the enable. Dual diodes, a
+secondary pair on the input device's gate and an RC-triggered rail clamp
+protect rfin against a 2 kV HBM zap. The input is matched to 50 ohm in the band
+with that protection on rfin, and the output a little above the band, so that
+S21 stays flat across 2.400 to 2.4835 GHz.
 
 ```
                                                       vdd ── 42 pF decoupling
@@ -20,9 +21,10 @@ stays flat across 2.400 to 2.4835 GHz.
                 lna_core                               │
  rfin ── Cin ── Lg ──┬── M1 ──── M2 ───────────────────┴── Cs ──┬── rfout
   │                  │  gate │   (gate on cascode, 1 kohm, 1.6 pF) Cp
- 300 fF             Cex     src                                 │
- (protection,        └───────┤                                 vss
-  estimate)                  Ls
+ lna_esd ────────────┤ (secondary diodes on the gate)           │
+ (1.11 ohm,         Cex     src                                vss
+  diodes, clamp)     └───────┤
+                             Ls
                              │
                    source path, 1.4 ohm, 27 pH (estimate)
                              │
