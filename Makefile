@@ -77,8 +77,20 @@ bench: venv build
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# lna.toml on seven cores; the blocks' own configurations, a minute or two in
+# all, run one at a time on the eighth beside it, their output kept apart
+BLOCK_CONFIGS := $(filter-out signoff/lna.toml,$(CONFIGS))
+
 signoff: venv build
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/signoff
+	status=0; \
+	( blocks=0; for config in $(BLOCK_CONFIGS); do \
+	    signoff run -j 1 $$config > build/signoff/$$(basename $$config .toml).log 2>&1 || blocks=1; \
+	  done; exit $$blocks ) & others=$$!; \
+	signoff run -j 7 signoff/lna.toml || status=1; \
+	wait $$others || status=1; \
+	for config in $(BLOCK_CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: test signoff
 	@echo "pending items (signoff/pending):"

@@ -49,11 +49,11 @@ foreach vss_ohm 1e-3 1e9
     alterparam zap=$zap
     reset
 
-    * A zap that lifts a floating rail past 8 V has already failed (the clamp
+    * A zap that lifts a floating rail past 10 V has already failed (the clamp
     * holds it near 2.3 V) and would run on into junction breakdown at a
     * crawl, so the record stops there. reset clears the conditions.
-    stop when v(vdd) > 8
-    stop when v(vss) < -8
+    stop when v(vdd) > 10
+    stop when v(vss) < -10
     tran 0.1n 1u 0 1n
 
     * M1's gate, source and drain (cascode_source) as lna_analog joins them

@@ -15,3 +15,8 @@ def test_pd_corners_follow_the_lock():
     locked = corners("lna.limits.toml")
     assert locked, "the lock lists no corners"
     assert corners("lna_pd.toml") == locked
+
+
+def test_esd_corners_follow_the_lock():
+    # lna_esd.toml keeps its own copy too, for the same reason
+    assert corners("lna_esd.toml") == corners("lna.limits.toml")
