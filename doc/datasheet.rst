@@ -5,7 +5,7 @@ lagoon-gain amplifies a 2.4 GHz signal between two 50 ohm ports on SKY130. The
 input device M1 (nfet_01v8, 240 um in 240 fingers of 1 um) sits under a cascode
 M2 whose gate is held at 0.85 vdd through 1 kohm and 1.6 pF. At 3 mA M1 runs near
 weak inversion (0.0125 mA/um), so its gm follows the bias current and the trim
-can move the gain. Lg and Ls match the input together with Cex, a 0.08 pF MIM
+can move the gain. Lg and Ls match the input together with Cex, a 0.07 pF MIM
 capacitor across M1's gate and source. Ls (0.4 nH) with M1's source path brings
 the input's real part to about 50 ohm, and Lg (9.4 nH) resonates the input in
 the band with the ESD protection on rfin beside the 100 fF pad. Ld with R_damp across it loads the drain, and
@@ -141,87 +141,87 @@ passives low).
      - from
    * - S21 at 2.4 GHz (dB)
      - at least 10
-     - 14.05
-     - 13.38
-     - 14.92
-     - 14.81
+     - 14.19
+     - 13.49
+     - 15.07
+     - 14.99
      - ext, sp bench
    * - NF at 2.4 GHz, 290 K source (dB)
      - at most 4.5 (3.5 at tt, stretch)
-     - 2.09
-     - 2.64
-     - 1.64
-     - 1.51
+     - 2.26
+     - 2.86
+     - 1.78
+     - 1.63
      - ext, sp bench
    * - S11 at 2.4 GHz (dB)
      - at most -8
      - -14.9
-     - -15.6
-     - -17.0
-     - -14.6
+     - -16.2
+     - -18.4
+     - -14.4
      - ext, sp bench
    * - S11 at 2.44 GHz (dB)
      - at most -10
-     - -16.3
-     - -16.3
-     - -17.5
-     - -16.4
+     - -17.9
+     - -19.7
+     - -22.9
+     - -17.3
      - ext, sp bench
    * - S11 at 2.4835 GHz (dB)
      - at most -10
-     - -16.8
-     - -16.0
-     - -16.6
-     - -17.8
+     - -21.9
+     - -23.8
+     - -26.1
+     - -21.5
      - ext, sp bench
    * - S22 at 2.400 GHz (dB)
      - at most -10
-     - -14.4
-     - -13.3
-     - -14.2
-     - -11.8
+     - -14.0
+     - -12.7
+     - -13.4
+     - -12.0
      - ext, sp bench
    * - S22 at 2.4835 GHz (dB)
      - at most -10
-     - -17.5
-     - -13.3
-     - -14.2
-     - -15.2
+     - -16.8
+     - -12.7
+     - -13.4
+     - -15.8
      - ext, sp bench
    * - S21 flatness, 2.400 to 2.4835 GHz (dB)
      - at most 0.3
-     - 0.09
-     - 0.21
-     - 0.23
-     - 0.03
+     - 0.05
+     - 0.15
+     - 0.19
+     - 0.07
      - ext, sp bench
    * - S21 at 1.9 GHz less S21 at 2.44 GHz (dB)
      - printed
-     - -3.6
-     - -2.8
-     - -2.6
      - -4.1
+     - -3.4
+     - -3.1
+     - -4.6
      - ext, sp bench
    * - S21 at 4.8 GHz less S21 at 2.44 GHz (dB)
      - printed
-     - -18.0
-     - -19.0
-     - -18.7
-     - -16.8
+     - -19.7
+     - -20.9
+     - -20.4
+     - -18.2
      - ext, sp bench
    * - least Rollett K, 0.1 to 10 GHz
      - above 1
-     - 7.93
-     - 9.72
-     - 8.70
-     - 6.41
+     - 1.65
+     - 1.84
+     - 1.69
+     - 1.47
      - ext, sp bench
    * - greatest \|Δ\|, 0.1 to 10 GHz
      - below 1
-     - 0.9978
-     - 0.9979
-     - 0.9978
-     - 0.9976
+     - 0.998
+     - 0.998
+     - 0.998
+     - 0.998
      - ext, sp bench
    * - trim code picked
      - 
@@ -233,23 +233,23 @@ passives low).
    * - \|S21 - typical\| with the picked code, 27 C, 1.8 V (dB)
      - at most 1.0
      - 0.00
-     - 0.00
-     - 0.00
-     - 0.02
+     - 0.01
+     - 0.01
+     - 0.03
      - ext, sp bench
    * - the same with the reset code 8, untrimmed (dB)
      - printed
      - 0.00
-     - 0.00
-     - 0.00
-     - 0.25
+     - 0.01
+     - 0.01
+     - 0.24
      - ext, sp bench
    * - tone gain after power-up, reset, writes and wake-up (dB)
      - at least 10
-     - 13.98
-     - 13.27
-     - 14.81
-     - 14.75
+     - 14.11
+     - 13.38
+     - 14.96
+     - 14.92
      - ext, tran bench
    * - supply power (mW)
      - at most 12 at tt
@@ -260,42 +260,42 @@ passives low).
      - ext, tran bench
    * - macro's own power-down current (uA)
      - printed
-     - 5.1
-     - 6.8
-     - 4.4
-     - 5.8
+     - 5.3
+     - 7.2
+     - 4.7
+     - 6.0
      - ext, tran bench
    * - wake-up, enable write to ready (ns)
      - 64 clocks
-     - 1280.6
-     - 1280.8
-     - 1280.8
      - 1280.5
+     - 1280.7
+     - 1280.7
+     - 1280.4
      - ext, tran bench
    * - \|model S21 - transistor S21\| (dB)
      - at most 0.5
-     - 0.20
-     - 0.16
-     - 0.18
-     - 0.26
+     - 0.04
+     - 0.05
+     - 0.05
+     - 0.05
      - model against ext, model bench
    * - NF of the model at 2.4 GHz (dB)
      - none
-     - 2.20
-     - 2.87
-     - 1.77
-     - 1.53
+     - 2.28
+     - 2.95
+     - 1.84
+     - 1.60
      - model
    * - IIP3 (dBm)
      - at least -12 at tt (-10 stretch)
-     - -2.9
+     - -2.8
      - -4.9
-     - -5.3
-     - -3.1
+     - -5.2
+     - -3.0
      - model, model bench
    * - IIP3 of the amplifier's own two-tone (dBm)
      - printed
-     - -3.1
+     - -3.2
      - not run
      - not run
      - not run
@@ -323,11 +323,113 @@ passives low).
      - ext, dac bench
 
 Over 30 fixed-seed mismatch samples on the mirror and the DAC at tt the trimmed
-error stays at 0.075 dB or less, while the reset code alone leaves up to 0.28 dB.
-The core alone (signoff/lna_core.toml) reads NF 1.96 dB at tt and 2.51 dB at
+error stays at 0.070 dB or less, while the reset code alone leaves up to 0.35 dB.
+The core alone (signoff/lna_core.toml) reads NF 1.96 dB at tt and 2.50 dB at
 ss_hot, the mirror's ratio error (signoff/lna_mirror.toml) is at most 5.6%
 against 15%, and in power-down M1 carries at most 0.0005 uA with the DAC set to
 code 15 while nbias stays under 0.0001 mV (signoff/lna_pd.toml).
+
+ESD protection
+--------------
+
+lna_esd is rated for a 2 kV HBM zap on rfin of either polarity, with vss and
+with vdd grounded, as the hbm bench simulates it: 100 pF charged to 2 kV behind
+1.5 kohm with a 10 ns rise, into rfin of the unpowered macro, the other rail
+floating on the macro's own decoupling and the register block left out with its
+outputs at vss. The kit has no model of the diodes at amperes or of snapback,
+so each primary diode carries the 1.11 ohm of the kit's ESD diode models
+(resd_est in lna_analog), and these figures are estimates from the kit's models,
+not a qualification. No breakdown figure of the thin oxide is on this machine;
+the 4.0 V bound on M1's gate is the project's margin over its 1.8 V rating.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - from
+   * - M1's largest \|Vgs\| in the four zaps (V)
+     - at most 4.0
+     - 2.96
+     - 3.03
+     - 3.11
+     - 2.76
+     - ext, hbm bench
+   * - M1's largest \|Vgd\| in the four zaps (V)
+     - at most 4.0
+     - 2.96
+     - 3.03
+     - 3.11
+     - 2.76
+     - ext, hbm bench
+   * - clamp's peak, vdd to vss (V)
+     - printed
+     - 2.08
+     - 2.29
+     - 2.07
+     - 1.73
+     - ext, hbm bench
+   * - rfin's peak in the zaps (V)
+     - printed
+     - 4.54
+     - 4.64
+     - 4.65
+     - 4.32
+     - ext, hbm bench
+   * - rfin's peak, lna_esd alone, 1.33 A for 150 ns (V)
+     - at most 5.0
+     - 4.64
+     - 4.74
+     - 4.74
+     - 4.40
+     - ext, esd bench
+   * - lna_esd's supply current at vdd, powered (nA)
+     - printed
+     - 6.4
+     - 29.9
+     - 0.7
+     - 1.6
+     - ext, esd bench
+   * - lna_esd's capacitance at its rfin pin (fF)
+     - printed
+     - 544
+     - 569
+     - 565
+     - 499
+     - ext, model_sp bench
+   * - lna_esd's capacitance at the gate (fF)
+     - printed
+     - 9.2
+     - 9.9
+     - 9.7
+     - 8.5
+     - ext, model_sp bench
+
+The worst zap is the positive one with vss grounded: the current runs through
+the upper diode into vdd and through the clamp, vdd rises to the clamp's 2.1 V
+(2.3 V at ss_hot), and Cin carries the pad's edge through Lg to the gate, which
+the secondary diode holds a diode drop above vdd. The negative zap with vdd
+grounded is its mirror image through the clamp and the lower diode. With the
+other rail grounded each zap runs through one diode alone and the gate stays
+within 1.2 V. The clamp's trigger holds it on for about 0.7 us, when the zap's
+current has fallen to about 1% of its peak, and a zap that lifts a rail past
+10 V (a clamp that let go) ends the record, which the planted trigger fault
+shows.
+
+The protection adds about 0.55 pF to rfin (its junctions about 0.27 pF and the
+drawn wiring as much again) and 9 fF to the gate. At tt (extracted) NF is
+2.26 dB with it, against 2.09 dB for the signed-off macro of the last revision,
+which carried a 300 fF estimate in its place, and 1.97 dB with no protection at
+all (a design run of the sp bench with xesd and resd_est left out). In
+operation the clamp stays off: its gate peaks at 0.21 V during the 10 us
+supply ramp at tt (0.30 V at the worst corner), and its leakage is part of
+the macro's own power-down current. ``make clamp-ramp``, which CI does not run,
+ramps vdd in 100 ns instead: the clamp then holds vdd at 1.31 V for about
+0.75 us and lets go by 1.45 us.
 
 Power-down
 ----------
@@ -335,9 +437,10 @@ Power-down
 In power-down the supply still carries the 50 uA that the SoC pulls out of iref,
 because the switch holds the DAC's gate line at vdd. The SoC should stop its
 reference in power-down if those 50 uA matter. The tran bench reads 57 uA in all
-at tt, and 5.1 uA of the macro's own (6.8 uA at ss_hot), 150 ns after the enable
+at tt, and 5.3 uA of the macro's own (7.2 uA at ss_hot), 150 ns after the enable
 is cleared. About 5 uA of the macro's own is the cascode bias divider, which
-stays on so that M2's gate needs no settling at wake-up.
+stays on so that M2's gate needs no settling at wake-up, and 6.4 nA at tt
+(29.9 nA at ss_hot) is lna_esd's, from its own esd bench.
 
 Trim
 ----
@@ -345,7 +448,7 @@ Trim
 The trim target is the typical S21, defined as S21 at 2.4 GHz at tt, code 8,
 27 C and 1.8 V of the netlist the figures are judged on, now the extracted
 blocks. It is kept in one place, ``TYPICAL_S21_DB`` in lagoon_gain/trim.py, and
-is 14.05 dB. The sp bench's row trim_target fails at tt when the bench's own
+is 14.19 dB. The sp bench's row trim_target fails at tt when the bench's own
 code-8 reading moves more than 0.1 dB from it, so a change to the circuit or the
 layout that moves the typical gain must update the target.
 
@@ -357,16 +460,17 @@ and when code 0 already reaches it the result is 0; both are flagged saturated
 with the distance from the target. A reading stops the procedure with an error
 and no code when it is missing, not a number, outside typical -4 dB to +3 dB, or
 when a higher code reads more than 0.2 dB below a lower one. Every code of every
-corner and crossing reads inside that window (rows trim_reading_low and
+corner reads inside that window (rows trim_reading_low and
 trim_reading_high), so a part that needs an end code still gets one.
 
-From code 0 to code 15 S21 moves by 2.4 dB at tt, 0.26 dB a code at the bottom
-and 0.09 dB at the top. At 27 C and 1.8 V, code 15 reads 0.79 dB above the target
-at ss with res and cap high, and code 0 reads 1.83 dB below it at ff with res and
-cap low and 0.89 dB at ff with res and cap high. At ss with res and cap low code
-15 reads 0.12 dB below the target, so that part saturates at code 15 and keeps
-0.12 dB of error against the 1.0 dB that the trim must hold (the crossed pairs
-from ``make crossing-runs``). The reach is recorded, not budgeted.
+From code 0 to code 15 S21 moves by 2.5 dB at tt, 0.27 dB a code at the bottom
+and 0.09 dB at the top. At 27 C and 1.8 V, code 15 reads 0.80 dB above the target
+at ss with res and cap high, and code 0 reads 1.89 dB below it at ff with res and
+cap low. The crossed pairs were not rerun with lna_esd; in the last revision's
+``make crossing-runs`` code 0 read 0.89 dB below the target at ff with res and
+cap high, and at ss with res and cap low code 15 read 0.12 dB below it, so that
+part saturated at code 15 and kept 0.12 dB of error against the 1.0 dB that the
+trim must hold. The reach is recorded, not budgeted.
 
 The tester runs the procedure through a pipe with ``lagoon-trim``, which asks
 for each code on stdout ("read 8") and takes the measured gain in dB from
@@ -384,69 +488,69 @@ from the extracted sp runs (the design review gives the crossed pairs too):
      - ss, res and cap high
      - ff, res and cap low
    * - 0
-     - -1.59
-     - -1.59
-     - -1.83
+     - -1.64
+     - -1.64
+     - -1.89
    * - 1
-     - -1.32
-     - -1.33
-     - -1.57
+     - -1.37
+     - -1.37
+     - -1.62
    * - 2
-     - -1.08
-     - -1.09
-     - -1.33
+     - -1.12
+     - -1.12
+     - -1.37
    * - 3
-     - -0.87
-     - -0.87
-     - -1.11
+     - -0.90
+     - -0.90
+     - -1.14
    * - 4
-     - -0.66
-     - -0.67
-     - -0.91
+     - -0.69
+     - -0.69
+     - -0.93
    * - 5
-     - -0.48
-     - -0.48
-     - -0.73
+     - -0.50
+     - -0.50
+     - -0.74
    * - 6
-     - -0.31
-     - -0.31
+     - -0.32
+     - -0.33
      - -0.56
    * - 7
-     - -0.15
-     - -0.15
+     - -0.16
+     - -0.16
      - -0.40
    * - 8
-     - +0.00
      - -0.00
-     - -0.25
+     - -0.01
+     - -0.24
    * - 9
      - +0.14
      - +0.13
-     - -0.11
+     - -0.10
    * - 10
      - +0.27
      - +0.26
-     - +0.02
+     - +0.03
    * - 11
-     - +0.39
+     - +0.40
      - +0.38
-     - +0.14
+     - +0.16
    * - 12
+     - +0.51
      - +0.50
-     - +0.49
-     - +0.25
+     - +0.28
    * - 13
-     - +0.61
+     - +0.62
      - +0.60
-     - +0.36
+     - +0.39
    * - 14
-     - +0.71
-     - +0.69
-     - +0.46
+     - +0.72
+     - +0.70
+     - +0.49
    * - 15
+     - +0.82
      - +0.80
-     - +0.79
-     - +0.55
+     - +0.59
 
 Noise
 -----
@@ -479,18 +583,25 @@ each device in the output noise. On the schematic at tt (code 8), from
    * - Ls series loss
      - 0.9 %
 
-The extraction splits M1 and M2 into their fingers; there Lg gives 35.2%, the
-gate resistance 6.3%, R_damp 4.1%, the source path 3.2% and R_bias 1.3% at tt
-and code 8. The capacitance-only extraction and the kit's models carry no gate
-or contact resistance, so the two estimates are the only ones in the netlist.
+The extraction splits M1 and M2 into their fingers; there Lg gives 36.6%, the
+gate resistance 6.6%, R_damp 3.8%, the source path 3.4%, R_bias 1.2% and the
+primary diodes' 1.11 ohm 0.6% at tt and code 8. The capacitance-only extraction
+and the kit's models carry no gate or contact resistance, so the three estimates
+are the only ones in the netlist. The protection's cost in NF comes mostly from
+the capacitance it adds at rfin, which detunes the input's noise match, rather
+than from its own noise.
 
 Stability
 ---------
 
 The amplifier has no feedback loop and no self-biased block: the bias starts
-from the SoC's reference. Rollett K stays above 6.4 and \|Δ\| below 0.999 from
+from the SoC's reference. Rollett K stays above 1.47 and \|Δ\| below 0.999 from
 0.1 to 10 GHz at every corner, with 10 MHz steps from 0.6 to 2.0 GHz across the
-resonance of the bench's 0.5 nH supply feed with the 42 pF decoupling. \|Δ\| is
+resonance of the bench's 0.5 nH supply feed with the 42 pF decoupling. K's
+minimum sits near that resonance (0.74 to 0.81 GHz, 1.47 at ff_cold), where the
+protection's upper diode and its wiring, about 0.23 pF from rfin to vdd, couple
+the input into the supply that feeds Ld. Before the protection, K stayed above
+6.4. A stiffer supply at the SoC raises it. \|Δ\| is
 largest at 0.1 GHz, where Cin and Cs block both ports and the reflections are
 close to total.
 
@@ -526,13 +637,17 @@ other corners, within 3.0 plus or minus 0.3). The model's S21 is then compared w
 transistor amplifier's at the same code, and the model's own two-tone gives its
 IIP3.
 
-At tt the model reads IIP3 -2.9 dBm and the amplifier's own two-tone at the same
-levels -3.1 dBm (slope 2.99), so the model is 0.2 dB optimistic. It leaves out
+At tt the model reads IIP3 -2.8 dBm and the amplifier's own two-tone at the same
+levels -3.2 dBm (slope 2.99), so the model is 0.4 dB optimistic. The amplifier's
+two-tone, like the compression sweep, takes lna_esd as its small-signal
+capacitances, because the clamp's 400 extracted fingers more than double its CPU
+time; at these levels rfin and the gate swing a few tens of mV, where the diodes
+act as their capacitances. It leaves out
 the input network's response at twice the carrier and at the tones' difference
 frequency. ``make model-sweep``, which CI does not run, runs the model alone from
 -50 to -15 dBm per tone with the parameters of the last sign-off at tt, and
 writes build/model/sweep.csv and a spectrum (build/model/spectrum.csv). Run on
-the sign-off of this revision it gave IIP3 -2.79 dBm with an IM3 slope
+the sign-off of this revision it gave IIP3 -2.70 dBm with an IM3 slope
 of 3.003 over -50 to -35 dBm. The model's cubic is a
 weak-nonlinearity polynomial, so it is not run above -15 dBm, and it carries no
 compression of its own beyond that.
@@ -581,14 +696,18 @@ Area
      - 3.9 x 7.6
      - 30
      - layout
+   * - lna_esd
+     - 100.8 x 79.2
+     - 8,028
+     - layout; the trigger's 5.4 pF takes about 2,700
    * - lna_ctrl
      - 50 x 50
      - 2,500
      - routed by the stock flow
    * - macro
      -
-     - about 50,000
-     - estimate: the blocks (43,468) and 15% for the wiring between them
+     - about 59,000
+     - estimate: the blocks (51,496) and 15% for the wiring between them
 
 Touchstone files
 ----------------
@@ -604,7 +723,7 @@ Plots
 ``make plots`` draws these from the last sign-off run and the model sweep:
 S-parameters (doc/plots/sparameters.png), NF against frequency
 (noise_figure.png), Rollett K (stability.png), the trim tables
-(trim_table.png), two-tone linearity (linearity.png) and the four layouts.
+(trim_table.png), two-tone linearity (linearity.png) and the five layouts.
 
 Not met or not built
 --------------------
@@ -614,21 +733,28 @@ remain:
 
 - The macro itself is not assembled in layout. The wires between the blocks are
   5 fF estimates in lna_analog, and the macro's area is an estimate.
+- The crossing runs (``make crossing-runs``), ``make core-views``, ``make
+  ls-runs`` and ``make decoupling-check`` were not rerun with lna_esd; the figures
+  this datasheet quotes from them are the last revision's.
 - The ESD figures are simulations on the kit's models. No model here covers
   snapback or the diodes at amperes (the 1.11 ohm is the kit's ESD models'), and
   no breakdown figure of the thin oxide is on this machine, so the 4.0 V bound
   on M1's gate is a margin, not a measured breakdown. CDM is not simulated.
-- The compression staircase of the model bench takes lna_esd as its
-  small-signal capacitances, because ngspice-45 stops on the kit diode's
-  sidewall charge once rfin swings 0.1 V below vss.
-- The model is compared with the transistors at 2.4 GHz only; its IIP3 is 0.2 dB
+- The compression staircase and the amplifier's own two-tone take lna_esd as its
+  small-signal capacitances: ngspice-45 stops on the kit diode's sidewall charge
+  once rfin swings 0.1 V below vss, and the clamp's 400 extracted fingers more
+  than double the two-tone's CPU time.
+- The model is compared with the transistors at 2.4 GHz only; its IIP3 is 0.4 dB
   above the amplifier's own two-tone at tt, and that two-tone runs at tt only.
+- The command benches simulate the kit's diodes with rs_int=0, as the kit's own
+  ESD diode models instance them; the plain models' few picoohm of series
+  resistance only slow ngspice down.
 - M1's gate resistance and source path are estimates computed from the drawn
   shapes, because the extraction is capacitance only. The mirror's M3 would drop
   as much on its own source contacts, which no view carries, so M1 runs about 4%
   under its mirrored current in every figure here.
 - At ss with res and cap low (a crossing, not a sign-off corner) the trim
-  saturates at code 15 and leaves 0.12 dB of error.
+  saturated at code 15 and left 0.12 dB of error in the last revision's run.
 - The receive mixer behind the LNA is not built.
 - The code drivers in the command benches and lna_ctrl's cells are simulated from
   the kit's SPICE netlists, not from their extracted layouts.

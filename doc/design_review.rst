@@ -130,7 +130,7 @@ were measured before lna_esd replaced it. Schematic figures come from ``signoff 
      - The 48th harmonic of the 50 MHz clock falls on 2.4 GHz.
      - The tran bench stops the clock once ready is high, before the tone.
      - The tran bench stops the clock 50 ns before the first tone and 20 ns before
-       the second. At tt it reads 13.98 dB against 14.05 dB from sp, 0.07 dB apart
+       the second. At tt it reads 14.11 dB against 14.19 dB from sp, 0.08 dB apart
        (limit 0.3 dB). Covered by the tran run in CI; the comparison itself is read
        from the two figures, not gated.
    * - R2-1
@@ -141,7 +141,8 @@ were measured before lna_esd replaced it. Schematic figures come from ``signoff 
        stored target's error against its own code-8 reading at tt, and the project's
        row trim_target holds it within 0.1 dB.
      - Row trim_target, and the fault tests/faults/stale_trim_target.patch, which
-       leaves the target 0.3 dB off. The target is the extracted typical S21, 14.05 dB.
+       leaves the target 0.3 dB off. The target is the extracted typical S21, 14.19 dB
+       since lna_esd is in place.
        The schematic reads 0.01 dB from it (R7-3). Covered.
    * - R3-1
      - medium
@@ -205,7 +206,7 @@ were measured before lna_esd replaced it. Schematic figures come from ``signoff 
      - Model parameters from device probes read nothing on the extracted core.
      - Every model parameter comes from block runs through the ports.
      - The model bench runs on the extracted blocks at every corner in CI; row
-       model_s21 reads 0.15 to 0.26 dB. tests/test_model.py checks the parameter
+       model_s21 reads 0.04 to 0.05 dB. tests/test_model.py checks the parameter
        extraction on a known admittance matrix. Covered.
    * - R4-3
      - high
@@ -224,9 +225,10 @@ were measured before lna_esd replaced it. Schematic figures come from ``signoff 
      - medium
      - The model as listed left out Cin and the drain node's capacitance.
      - The model's equations include them; every value comes from a block run.
-     - Row model_s21 at the four corners: 0.20, 0.16, 0.18 and 0.26 dB (limit 0.5).
-       The planted fault tests/faults/dac_code_bits_crossed.patch moves it to 0.90 to
-       0.98 dB. Covered.
+     - Row model_s21 at the four corners: 0.04, 0.05, 0.05 and 0.05 dB (limit 0.5).
+       The planted fault tests/faults/dac_code_bits_crossed.patch moves the same
+       figure of the short model bench (row model_s21_sp) to 0.77 to 0.84 dB.
+       Covered.
    * - R4-5
      - medium
      - With the layout keys set, every row runs on the extracted blocks, and a
@@ -307,7 +309,7 @@ were measured before lna_esd replaced it. Schematic figures come from ``signoff 
      - The comment says trim_target fails at tt too. The model bench keeps its own
        wiring and says why: it joins the blocks as the design intends, so a wiring
        slip in lna_analog shows as a model-to-transistor difference.
-     - The faults check (model_s21 0.90 to 0.98 dB). Covered.
+     - The faults check (model_s21_sp 0.77 to 0.84 dB). Covered.
    * - R5-9
      - medium
      - The model was compared with the transistors at 2.4 GHz only.
@@ -373,8 +375,8 @@ were measured before lna_esd replaced it. Schematic figures come from ``signoff 
      - low
      - A swapped ESD trigger is no silent slip.
      - The ESD fault draws the trigger capacitor a hundred times too small.
-     - Fault esd_trigger_cap_small: hbm_gate_source reads 5.4 V at tt and fails, the
-       record stopping when vdd passes 8 V. Caught.
+     - Fault esd_trigger_cap_small: the runaway zap stops at 10 V on the rail, and
+       hbm_gate_drain reads 4.4 to 5.5 V (5.1 V at tt) against 4.0 V. Caught.
    * - R6-7
      - low
      - M3 as one row of M1 in four rows of 30 fingers makes the ratio 4.
@@ -385,7 +387,7 @@ were measured before lna_esd replaced it. Schematic figures come from ``signoff 
      - The input's real part sat under 50 ohm (Ls 0.3 nH), so 300 fF more at rfin
        for the coming ESD diodes took S11 to -8.9 dB at tt and -7.7 dB at the fast,
        85 C, 1.71 V crossing with res and cap low.
-     - lna_analog carries 300 fF on rfin (cesd_est) until lna_esd is drawn. Ls 0.4
+     - lna_analog carried 300 fF on rfin (cesd_est) until lna_esd was drawn. Ls 0.4
        nH with M1's source path (R7-4) brings the real part to about 50 ohm, Lg 9.4 nH
        puts the resonance in the band and Ld 6.55 nH lets the output rise against the
        input's tilt, in two recorded attempts (Design failures, Input matched for the
@@ -393,7 +395,9 @@ were measured before lna_esd replaced it. Schematic figures come from ``signoff 
      - Rows s11_band_low, s11_band_centre and s11_band_high (at most -10 dB at 2.400,
        2.44 and 2.4835 GHz) at every corner, extracted: at worst -14.6 dB (ff_cold,
        2.400 GHz). make crossing-runs: at worst -13.3 dB (the fast, hot crossing,
-       2.400 GHz). S22, flatness and every locked row still hold. Met.
+       2.400 GHz). S22, flatness and every locked row still hold. With lna_esd in
+       place (about 0.55 pF on rfin) the sign-off reads -14.4 dB at worst (ff_cold,
+       2.400 GHz); the crossings were not rerun. Met.
    * - R7-2
      - high
      - The DAC's step of I_nom / 12 spanned 0.33 to 1.58 of I_nom, against the
@@ -404,7 +408,8 @@ were measured before lna_esd replaced it. Schematic figures come from ``signoff 
        cascode divider stays: it costs 5 uA, holds M2 and M4 saturated at every code
        with 0.3 to 0.75 V across M1, and feeds M2's gate a filtered copy of vdd,
        while dropping it would mean redrawing the mirror and the core's cascode line
-       for no row. The trim target is the extracted typical again, 14.05 dB.
+       for no row. The trim target was the extracted typical again, 14.05 dB (14.19 dB
+       since lna_esd).
      - Rows dac_span_low and dac_span_high: codes 0 and 15 read 0.667 and 1.292 of
        code 8 at every corner and crossing. Rows trim_reading_low and
        trim_reading_high hold the 16-code table inside -4 to +3 dB of the target
@@ -537,7 +542,8 @@ Crossing runs
 
 Every bench, the blocks' own included, ran once outside CI at the crossings the
 specification's ranges allow beyond the sign-off's corners (``make
-crossing-runs``, extracted blocks, with the protection's 300 fF on rfin). Slow
+crossing-runs``, extracted blocks, with the protection's 300 fF on rfin, in the
+last revision; not rerun with lna_esd). Slow
 and cold is the sign-off's own corner ss_cold. All rows hold, the S11 rows
 across the band among them, and no block needed mending. At ss with res and cap
 low the trim saturates at code 15 and leaves 0.12 dB against the 1.0 dB of
@@ -610,16 +616,18 @@ trim_hold.
 Trim tables
 -----------
 
-S21 at 2.4 GHz at 27 C and 1.8 V for every code, in dB against the target
-(14.05 dB), with the blocks extracted. The first three come from the sign-off's
-sp runs (its ss_hot and ss_cold runs share the ss, res and cap high table, and
-ff_cold gives ff, res and cap low), the last two from ``make crossing-runs``.
-The DAC's step is I_nom / 24, so the whole span moves S21 by 2.4 dB at tt, 0.26
-dB a code at the bottom and 0.09 dB at the top. Every reading lies inside the
-trim's window of -4 to +3 dB. Code 15 reads 0.79 dB above the target at ss with
-res and cap high and 0.12 dB below it at ss with res and cap low, which
-saturates; code 0 reads 1.83 and 0.89 dB below it at ff with res and cap low and
-high. The reach is recorded here, not budgeted.
+S21 at 2.4 GHz at 27 C and 1.8 V for every code, in dB against the target,
+with the blocks extracted. The first three come from the sign-off's sp runs of
+this revision, with lna_esd in place and the target at 14.19 dB (its ss_hot and
+ss_cold runs share the ss, res and cap high table, and ff_cold gives ff, res and
+cap low). The last two come from ``make crossing-runs`` of the last revision,
+before lna_esd, against its target of 14.05 dB; they were not rerun. The DAC's
+step is I_nom / 24, so the whole span moves S21 by 2.5 dB at tt, 0.27 dB a code
+at the bottom and 0.09 dB at the top. Every reading lies inside the trim's
+window of -4 to +3 dB. Code 15 reads 0.80 dB above the target at ss with res and
+cap high, and in the last revision 0.12 dB below it at ss with res and cap low,
+which saturates; code 0 reads 1.89 dB below it at ff with res and cap low, and
+in the last revision 0.89 dB at ff with res and cap high. The reach is recorded here, not budgeted.
 
 .. list-table::
    :header-rows: 1
@@ -631,98 +639,98 @@ high. The reach is recorded here, not budgeted.
      - ss, res and cap low
      - ff, res and cap high
    * - 0
-     - -1.59
-     - -1.59
-     - -1.83
+     - -1.64
+     - -1.64
+     - -1.89
      - -2.58
      - -0.89
    * - 1
-     - -1.32
-     - -1.33
-     - -1.57
+     - -1.37
+     - -1.37
+     - -1.62
      - -2.31
      - -0.64
    * - 2
-     - -1.08
-     - -1.09
-     - -1.33
+     - -1.12
+     - -1.12
+     - -1.37
      - -2.06
      - -0.41
    * - 3
-     - -0.87
-     - -0.87
-     - -1.11
+     - -0.90
+     - -0.90
+     - -1.14
      - -1.83
      - -0.20
    * - 4
-     - -0.66
-     - -0.67
-     - -0.91
+     - -0.69
+     - -0.69
+     - -0.93
      - -1.62
      - -0.01
    * - 5
-     - -0.48
-     - -0.48
-     - -0.73
+     - -0.50
+     - -0.50
+     - -0.74
      - -1.43
      - +0.17
    * - 6
-     - -0.31
-     - -0.31
+     - -0.32
+     - -0.33
      - -0.56
      - -1.25
      - +0.34
    * - 7
-     - -0.15
-     - -0.15
+     - -0.16
+     - -0.16
      - -0.40
      - -1.09
      - +0.49
    * - 8
-     - +0.00
      - -0.00
-     - -0.25
+     - -0.01
+     - -0.24
      - -0.94
      - +0.63
    * - 9
-     - +0.14
-     - +0.13
-     - -0.11
+     - 0.14
+     - 0.13
+     - -0.10
      - -0.80
      - +0.77
    * - 10
-     - +0.27
-     - +0.26
-     - +0.02
+     - 0.27
+     - 0.26
+     - 0.03
      - -0.66
      - +0.89
    * - 11
-     - +0.39
-     - +0.38
-     - +0.14
+     - 0.40
+     - 0.38
+     - 0.16
      - -0.54
      - +1.01
    * - 12
-     - +0.50
-     - +0.49
-     - +0.25
+     - 0.51
+     - 0.50
+     - 0.28
      - -0.42
      - +1.12
    * - 13
-     - +0.61
-     - +0.60
-     - +0.36
+     - 0.62
+     - 0.60
+     - 0.39
      - -0.32
      - +1.22
    * - 14
-     - +0.71
-     - +0.69
-     - +0.46
+     - 0.72
+     - 0.70
+     - 0.49
      - -0.21
      - +1.31
    * - 15
-     - +0.80
-     - +0.79
-     - +0.55
+     - 0.82
+     - 0.80
+     - 0.59
      - -0.12
      - +1.40

@@ -522,9 +522,25 @@ junctions alone would carry about the 300 fF the input was matched for. The
 extraction adds 276 fF of wiring on rfin (137 fF to vss and 138 fF to vdd), of
 which about 150 fF sits in the generator's stripe-and-ring geometry and 110 fF
 in the straps along the stripes. The pad then carries about 0.55 pF. At tt
-(extracted) S11 reads -14.6, -17.4 and -21.3 dB across the band against -14.9,
--16.3 and -16.8 dB with the 300 fF estimate, and NF 2.29 dB against 2.09 dB with
+(extracted) S11 reads -14.9, -17.9 and -21.9 dB across the band against -14.9,
+-16.3 and -16.8 dB with the 300 fF estimate, and NF 2.26 dB against 2.09 dB with
 the estimate and 1.97 dB with no protection at all. Every row holds, so the
 input network was not retuned. Rollett K's minimum fell from 7.8 to 1.7 at tt
 near 0.8 GHz, where the pad's coupling to vdd meets the supply feed's
 resonance.
+
+Clamp fingers and CI time
+-------------------------
+The clamp extracts as 400 devices of one 5 um finger. With them the model
+bench's transistor two-tone at tt took 15.8 s per 4 ns of record against 7.1 s
+without lna_esd, which pushed the model bench at tt to 22 minutes, and the
+crossed-bits fault reran it at every corner. The tran bench took 18 to over 20
+minutes a corner under the sign-off's load.
+
+Fix: the transistor two-tone takes lna_esd as its small-signal capacitances,
+like the compression staircase (rfin and the gate swing a few tens of mV at its
+levels), a short model bench without the linearity runs carries the
+crossed-bits fault (row model_s21_sp), the longest benches start first, and the
+blocks' own configurations run beside lna.toml. The clamp was not redrawn with
+wider fingers: that would save about a quarter of the tran bench's time, at the
+cost of straps along each finger for the current rule.

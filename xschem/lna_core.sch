@@ -16,8 +16,8 @@ With M1's own 0.37 pF the MIM is a fifth of Ctot, so the
 cap corners hardly tune the input. Ls 0.4 nH with the
 source path's 1.4 ohm brings Re(Zin) to about 50 ohm,
 and Lg 9.4 nH resonates the input in the band with the
-protection's 300 fF and the pad on rfin (S11 -15 to
--17 dB across the band at tt, extracted).
+protection and the pad on rfin (S11 -15 to -22 dB
+across the band at tt, extracted, with lna_esd).
 Bottom plate on the source, the low-impedance side.} 220 -300 0 0 0.2 0.2 {}
 T {M1: 240 um in 240 fingers of 1 um, L 0.15.
 0.0125 mA/um at 3 mA, near weak inversion, so gm follows

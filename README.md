@@ -39,8 +39,9 @@ S21 stays flat across 2.400 to 2.4835 GHz.
 
 ## Results
 
-The core, the mirror, the DAC and the power-down switch are drawn in Magic. Every
-row of signoff/lna.toml runs on their extracted netlists (capacitance only), with
+The core, the mirror, the DAC, the power-down switch and the ESD protection are
+drawn in Magic. Every row of signoff/lna.toml runs on their extracted netlists
+(capacitance only), with
 the register block synthesised to kit cells at transistor level in the transient
 and the kit's models. The sign-off tool no longer labels any row "on the
 schematic". The code
@@ -50,81 +51,97 @@ include the kit's cell library for lna_ctrl; the dac deck takes the kit's
 extracted buf_2. In the table below each cell gives the extracted figure from
 `signoff run signoff/lna.toml` first and, in parentheses, the schematic figure
 from `signoff sim signoff/lna.toml sp dac tran --schematic`, which puts each drawn
-block's estimated loads back. The core alone, mirror and lna_pd rows come from
-their own configurations (signoff/lna_core.toml, lna_mirror.toml and lna_pd.toml)
-in the same two ways. Rows marked "model" come from the Verilog-A model, built
+block's estimated loads back; a schematic figure not rerun for this revision is
+left out. The core alone, mirror, lna_pd and lna_esd rows come from their own
+configurations (signoff/lna_core.toml, lna_mirror.toml, lna_pd.toml and
+lna_esd.toml). Rows marked "model" come from the Verilog-A model, built
 from block runs at the same corner on the extracted blocks. RF figures are after
 trim: the code is picked at 27 C and 1.8 V with the corner's process and held at
 the corner's supply and temperature.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| S21 at 2.4 GHz (dB) | at least 10 | 14.05 (14.04) | 13.38 (13.36) | 14.92 (14.90) | 14.81 (14.81) | sp |
-| NF at 2.4 GHz, 290 K source (dB) | at most 4.5 | 2.09 (2.09) | 2.64 (2.64) | 1.64 (1.64) | 1.51 (1.51) | sp |
-| S11 at 2.400 GHz, protection's estimate on rfin (dB) | at most -8; -10 (project row) | -14.9 (-14.9) | -15.6 (-15.4) | -17.0 (-16.8) | -14.6 (-14.7) | sp |
-| S11 at 2.44 GHz, protection's estimate on rfin (dB) | at most -10 | -16.3 (-16.1) | -16.3 (-16.0) | -17.5 (-17.0) | -16.4 (-16.4) | sp |
-| S11 at 2.4835 GHz, protection's estimate on rfin (dB) | at most -10 | -16.8 (-16.3) | -16.0 (-15.4) | -16.6 (-16.0) | -17.8 (-17.5) | sp |
-| S22 at 2.400 GHz (dB) | at most -10 | -14.4 (-14.2) | -13.3 (-13.3) | -14.2 (-14.1) | -11.8 (-11.7) | sp |
-| S22 at 2.4835 GHz (dB) | at most -10 | -17.5 (-17.4) | -13.3 (-13.4) | -14.2 (-14.3) | -15.2 (-15.0) | sp |
-| S21 flatness, 2.400 to 2.4835 GHz (dB) | at most 0.3 | 0.09 (0.09) | 0.21 (0.21) | 0.23 (0.23) | 0.03 (0.03) | sp |
-| S21 at 1.9 GHz less S21 at 2.44 GHz (dB) | printed | -3.6 (-3.6) | -2.8 (-2.8) | -2.6 (-2.6) | -4.1 (-4.1) | sp |
-| S21 at 4.8 GHz less S21 at 2.44 GHz (dB) | printed | -18.0 (-18.0) | -19.0 (-19.0) | -18.7 (-18.7) | -16.8 (-16.8) | sp |
-| least Rollett K, 0.1 to 10 GHz | above 1 | 7.93 (7.99) | 9.72 (9.78) | 8.70 (8.75) | 6.41 (6.47) | sp |
-| greatest \|Δ\|, 0.1 to 10 GHz | below 1 | 0.998 (0.998) | 0.998 (0.998) | 0.998 (0.998) | 0.998 (0.998) | sp |
-| \|S21 - typical\| after trim, 27 C, 1.8 V (dB) | at most 1.0 | 0.00 (0.01) | 0.00 (0.02) | 0.00 (0.02) | 0.02 (0.01) | sp |
-| \|S21 - typical\| at reset code 8, untrimmed (dB) | printed | 0.00 (0.01) | 0.00 (0.02) | 0.00 (0.02) | 0.25 (0.25) | sp |
-| trim code picked |  | 8 (8) | 8 (8) | 8 (8) | 10 (10) | sp |
-| lowest reading of the 16-code table at 27 C, 1.8 V, less the target (dB) | at least -4 | -1.59 (-1.60) | -1.59 (-1.61) | -1.59 (-1.61) | -1.83 (-1.84) | sp |
-| highest reading of the same table less the target (dB) | at most 3 | 0.80 (0.79) | 0.79 (0.77) | 0.79 (0.77) | 0.55 (0.55) | sp |
-| tone gain after power-up, writes and wake-up (dB) | at least 10 | 13.98 (13.97) | 13.27 (13.25) | 14.81 (14.80) | 14.75 (14.74) | tran |
-| supply power (mW) | at most 12 at tt | 5.65 (5.66) | 5.29 (5.28) | 5.14 (5.14) | 6.42 (6.46) | tran |
-| macro's own power-down current (uA) | printed | 5.1 (5.0) | 6.8 (6.8) | 4.4 (4.3) | 5.8 (5.8) | tran |
-| DAC INL (LSB) | at most 0.5 | 0.0005 (0.0004) | 0.0013 (0.0012) | 0.0004 (0.0003) | 0.0004 (0.0003) | dac |
-| DAC DNL (LSB) | at most 0.5 | 0.0002 (0.0001) | 0.0005 (0.0003) | 0.0002 (0.0001) | 0.0002 (0.0001) | dac |
-| DAC code 0 over code 8 | 0.65 to 0.75 | 0.667 (0.667) | 0.667 (0.667) | 0.667 (0.667) | 0.667 (0.666) | dac |
-| DAC code 15 over code 8 | 1.25 to 1.35 | 1.292 (1.292) | 1.291 (1.291) | 1.292 (1.291) | 1.292 (1.292) | dac |
-| core alone: NF at 2.4 GHz (dB) | at most 4.5 | 1.96 (1.96) | 2.51 (2.50) | 1.54 (1.54) | 1.43 (1.43) | core |
-| core alone: wiring on the drain (fF) | at most 30 | 20.3 (19.5) | 20.3 (19.5) | 20.3 (19.5) | 20.3 (19.5) | core |
-| mirror ratio error, codes 0, 8, 15 (%) | at most 15 | 4.8 (4.6) | 5.6 (5.6) | 5.5 (5.6) | 3.4 (2.7) | mirror |
-| M1's current in power-down (uA) | at most 1 | 0.0003 (0.0003) | 0.0005 (0.0005) | 0.0002 (0.0002) | 0.0003 (0.0003) | pd |
-| nbias in power-down (mV) | at most 1 | 2.6e-05 (2.7e-05) | 3.6e-05 (3.7e-05) | 1.1e-05 (1.2e-05) | 3.2e-05 (3.5e-05) | pd |
-| \|model S21 - transistor S21\| (dB) | at most 0.5 | 0.20 | 0.16 | 0.18 | 0.26 | model |
-| IIP3, model (dBm) | at least -12 at tt | -2.9 | -4.9 | -5.3 | -3.1 | model |
-| IIP3, the amplifier's own two-tone (dBm) | printed | -3.1 |  |  |  | model |
-| NF, model (dB) | printed | 2.20 | 2.87 | 1.77 | 1.53 | model |
+| S21 at 2.4 GHz (dB) | at least 10 | 14.19 | 13.49 | 15.07 | 14.99 | sp |
+| NF at 2.4 GHz, 290 K source (dB) | at most 4.5 | 2.26 | 2.86 | 1.78 | 1.63 | sp |
+| S11 at 2.400 GHz, with the protection (dB) | at most -8; -10 (project row) | -14.9 | -16.2 | -18.4 | -14.4 | sp |
+| S11 at 2.44 GHz, with the protection (dB) | at most -10 | -17.9 | -19.7 | -22.9 | -17.3 | sp |
+| S11 at 2.4835 GHz, with the protection (dB) | at most -10 | -21.9 | -23.8 | -26.1 | -21.5 | sp |
+| S22 at 2.400 GHz (dB) | at most -10 | -14.0 | -12.7 | -13.4 | -12.0 | sp |
+| S22 at 2.4835 GHz (dB) | at most -10 | -16.8 | -12.7 | -13.4 | -15.8 | sp |
+| S21 flatness, 2.400 to 2.4835 GHz (dB) | at most 0.3 | 0.05 | 0.15 | 0.19 | 0.07 | sp |
+| S21 at 1.9 GHz less S21 at 2.44 GHz (dB) | printed | -4.1 | -3.4 | -3.1 | -4.6 | sp |
+| S21 at 4.8 GHz less S21 at 2.44 GHz (dB) | printed | -19.7 | -20.9 | -20.4 | -18.2 | sp |
+| least Rollett K, 0.1 to 10 GHz | above 1 | 1.65 | 1.84 | 1.69 | 1.47 | sp |
+| greatest \|Δ\|, 0.1 to 10 GHz | below 1 | 0.998 | 0.998 | 0.998 | 0.998 | sp |
+| \|S21 - typical\| after trim, 27 C, 1.8 V (dB) | at most 1.0 | 0.00 | 0.01 | 0.01 | 0.03 | sp |
+| \|S21 - typical\| at reset code 8, untrimmed (dB) | printed | 0.00 | 0.01 | 0.01 | 0.24 | sp |
+| trim code picked |  | 8 | 8 | 8 | 10 | sp |
+| lowest reading of the 16-code table at 27 C, 1.8 V, less the target (dB) | at least -4 | -1.64 | -1.64 | -1.64 | -1.89 | sp |
+| highest reading of the same table less the target (dB) | at most 3 | 0.82 | 0.80 | 0.80 | 0.59 | sp |
+| tone gain after power-up, writes and wake-up (dB) | at least 10 | 14.11 | 13.38 | 14.96 | 14.92 | tran |
+| supply power (mW) | at most 12 at tt | 5.65 | 5.29 | 5.14 | 6.42 | tran |
+| macro's own power-down current (uA) | printed | 5.3 | 7.2 | 4.7 | 6.0 | tran |
+| DAC INL (LSB) | at most 0.5 | 0.0005 | 0.0013 | 0.0004 | 0.0004 | dac |
+| DAC DNL (LSB) | at most 0.5 | 0.0002 | 0.0005 | 0.0002 | 0.0002 | dac |
+| DAC code 0 over code 8 | 0.65 to 0.75 | 0.667 | 0.667 | 0.667 | 0.667 | dac |
+| DAC code 15 over code 8 | 1.25 to 1.35 | 1.292 | 1.291 | 1.292 | 1.292 | dac |
+| core alone: NF at 2.4 GHz (dB) | at most 4.5 | 1.96 | 2.50 | 1.54 | 1.43 | core |
+| core alone: wiring on the drain (fF) | at most 30 | 20.3 | 20.3 | 20.3 | 20.3 | core |
+| mirror ratio error, codes 0, 8, 15 (%) | at most 15 | 4.8 | 5.6 | 5.5 | 3.4 | mirror |
+| M1's current in power-down (uA) | at most 1 | 0.0003 | 0.0005 | 0.0002 | 0.0003 | pd |
+| nbias in power-down (mV) | at most 1 | 2.6e-05 | 3.6e-05 | 1.1e-05 | 3.2e-05 | pd |
+| M1's largest \|Vgs\| in 2 kV HBM zaps (V) | at most 4.0 (project row) | 2.96 | 3.03 | 3.11 | 2.76
+| M1's largest \|Vgd\| in 2 kV HBM zaps (V) | at most 4.0 (project row) | 2.96 | 3.03 | 3.11 | 2.76
+| lna_esd alone: rfin's peak at 1.33 A (V) | at most 5.0 (project row) | 4.64 | 4.74 | 4.74 | 4.40
+| \|model S21 - transistor S21\| (dB) | at most 0.5 | 0.04 | 0.05 | 0.05 | 0.05 | model |
+| \|model S21 - transistor S21\|, short model bench (dB) | at most 0.5 (project row) | 0.04 | 0.05 | 0.05 | 0.05
+| IIP3, model (dBm) | at least -12 at tt | -2.8 | -4.9 | -5.2 | -3.0 | model |
+| IIP3, the amplifier's own two-tone (dBm) | printed | -3.2 |  |  |  | model |
+| NF, model (dB) | printed | 2.28 | 2.95 | 1.84 | 1.60 | model |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | logic |
 | flow: violations, worst setup / hold slack (ns) | 0, at least 0 | 0, 5.40 / 0.19 | | | | flow |
 
-The trim target, 14.05 dB, is the extracted typical S21 (tt, code 8, 27 C,
-1.8 V). The schematic reads within 0.02 dB of it, now that the core's estimated
-loads reach the cascode node and the schematic writes M1, M2 and M3 as the
-extraction does (``make core-views``: the core alone in both views, 0.004 dB of
-S21 apart at tt and 0.012 dB at ss_hot). Over 30 fixed-seed mismatch samples on
-the mirror and the DAC at tt, the trimmed error stays at 0.075 dB or less (row
-trim_mismatch), while the reset code alone would leave up to 0.28 dB (row
-trim_untrimmed_mismatch). NF is 2.09 dB at tt against the 3.5 dB stretch row,
-and the model's IIP3, -2.9 dBm, meets the -10 dBm stretch row; the model reads
-0.2 dB more IIP3 than the amplifier's own two-tone at tt.
+The trim target, 14.19 dB, is the extracted typical S21 (tt, code 8, 27 C,
+1.8 V) of this revision, with the protection in place. Over 30 fixed-seed
+mismatch samples on the mirror and the DAC at tt, the trimmed error stays at
+0.070 dB or less (row trim_mismatch), while the reset code alone would leave up
+to 0.35 dB (row trim_untrimmed_mismatch). NF is 2.26 dB at tt against the 3.5 dB
+stretch row, and the model's IIP3, -2.8 dBm, meets the -10 dBm stretch row; the
+model reads 0.4 dB more IIP3 than the amplifier's own two-tone at tt, which runs
+with lna_esd as its small-signal capacitances.
 
-Every RF row runs with 300 fF from rfin to vss in lna_analog, the estimated load
-of the ESD protection that will sit on rfin, beside the benches' 100 fF pad.
-The input's real part is about 50 ohm (Ls 0.4 nH) and its resonance is in the
-band (Lg 9.4 nH), so S11 is at most -14.6 dB across 2.400 to 2.4835 GHz at every
-corner, and -13.3 dB at the crossings (``make crossing-runs``). Two estimates
-computed from the drawn shapes stand in lna_analog for what the
-capacitance-only extraction cannot see: M1's gate resistance (1.7 ohm) and M1's
-source path to the vss plane under Ls (1.4 ohm and 27 pH), which the noise
-table lists.
+Every RF row runs with lna_esd on rfin and its secondary diodes on M1's gate.
+The extraction puts about 0.55 pF on rfin, its junctions and the drawn wiring
+about equally, where the input was matched for 0.3 pF; S11 stays at most
+-14.4 dB across 2.400 to 2.4835 GHz at every corner, and NF at tt is 2.26 dB
+against 2.09 dB for the signed-off macro of the last revision (1.97 dB with no
+protection at all, a design run). Three estimates stand in lna_analog for what
+the capacitance-only extraction and the kit's plain diode models cannot see: M1's
+gate resistance (1.7 ohm) and M1's source path to the vss plane under Ls (1.4 ohm
+and 27 pH), computed from the drawn shapes, and the primary diodes' 1.11 ohm at
+amperes, the kit's ESD diode models' value. The noise table lists all three.
+
+The protection is rated for a 2 kV HBM zap of both polarities on rfin, with vss
+and with vdd grounded, on the kit's models, the macro unpowered and its register
+block left out: M1's gate-source and gate-drain
+voltages peak at 3.11 V (ss_cold) against the project's 4.0 V margin over the
+thin oxide's 1.8 V rating (no breakdown figure of the kit's oxide is on this
+machine, and no model here covers snapback). The clamp holds vdd at 2.29 V at
+most, and lna_esd alone keeps rfin at 4.74 V with 1.33 A into it. lna_esd's own
+supply current is 6.4 nA at tt (29.9 nA at ss_hot), part of the macro's
+power-down current, and the clamp's gate peaks at 0.30 V at most during the
+10 us supply ramp, so it stays off. lna_esd adds 544 fF at rfin and 9.2 fF at
+the gate at tt.
 
 The DAC's step is I_nom / 24, so codes 0 and 15 give 0.67 and 1.29 times the
 nominal current, the specification's span, and every code's reading at 27 C and
-1.8 V stays within -1.83 and +0.80 dB of the target at the lock corners. The
-trim's reach is recorded at the four pairs of process and passive corner: at
-27 C and 1.8 V code 15 reads 0.79 dB above the target at ss with res and cap
-high, and code 0 reads 1.83 and 0.89 dB below it at ff with res and cap low and
-high. At ss with res and cap low, a crossing, code 15 reads 0.12 dB below the
-target, so that part saturates and keeps 0.12 dB of error against the 1.0 dB
-that trim_hold allows. The macro's own power-down current includes the 5 uA of
+1.8 V stays within -1.89 and +0.82 dB of the target at the lock corners. At
+27 C and 1.8 V code 15 reads 0.80 dB above the target at ss with res and cap
+high, and code 0 reads 1.89 dB below it at ff with res and cap low. The
+crossings (``make crossing-runs``) were not rerun with the protection; in the
+last revision's runs ss with res and cap low saturated at code 15 with 0.12 dB of
+error against the 1.0 dB that trim_hold allows, and S11 read -13.3 dB at worst.
+The macro's own power-down current includes the 5 uA of
 the cascode bias divider, which stays on. The logic runs in Icarus (RTL, and
 the reset test on the synthesised netlist too), and the flow row comes from the
 kit's stock OpenROAD flow at its slow and fast corners with a 5% derate. Each
@@ -136,8 +153,9 @@ drawn block passes DRC and LVS in its own configuration.
 | lna_mirror | 91.7 x 27.4 | 2,517 | layout |
 | lna_dac | 209.7 x 24.7 | 5,188 | layout |
 | lna_pd | 3.9 x 7.6 | 30 | layout |
+| lna_esd | 100.8 x 79.2 | 8,028 | layout; the trigger's 5.4 pF takes about 2,700 |
 | lna_ctrl | 50 x 50 | 2,500 | routed by the stock OpenROAD flow (65 cells, core 1,506) |
-| macro | | about 50,000 | estimate: the blocks (43,468) and 15% for the wiring between them |
+| macro | | about 59,000 | estimate: the blocks (51,496) and 15% for the wiring between them |
 
 ![S-parameters](doc/plots/sparameters.png)
 
@@ -156,6 +174,8 @@ drawn block passes DRC and LVS in its own configuration.
 ![lna_dac layout](doc/plots/lna_dac_layout.png)
 
 ![lna_pd layout](doc/plots/lna_pd_layout.png)
+
+![lna_esd layout](doc/plots/lna_esd_layout.png)
 
 The plots are drawn by `make plots` (scripts/plot_results.py and
 scripts/plot_layout.py) from the sp and model runs of the last sign-off, the
@@ -185,7 +205,7 @@ DRC and LVS), Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD with
 OpenROAD-flow-scripts in $FLOW_HOME, the SKY130 kit (sky130A) under $PDK_ROOT
 and Python 3.11 or newer. The Makefile makes a virtual
 environment in .venv and installs the lagoon_gain package there; `.ci/run`
-checks the tools, installs what is missing and runs `make check`. On a fresh clone with an empty HOME on 8 cores, `.ci/run` took 19 minutes (1151 s), of which `signoff run signoff/lna.toml` took about 17 (its rows 568 s, its four planted faults 444 s); an earlier run of the same revision's figures took 949 s; the other four configurations take under a minute together.
+checks the tools, installs what is missing and runs `make check`. On a fresh clone with an empty HOME on 8 cores, `.ci/run` took 27 minutes (1622 s), of which `signoff run signoff/lna.toml` took about 26 (its rows 1345 s, bound by the tran bench's four corners, and its five planted faults 192 s); the other five configurations run beside it on one core.
 
 One bench at one corner, while working:
 
@@ -195,8 +215,9 @@ Longer runs whose results are recorded in doc/design_review.rst:
 `make decoupling-check` (sp with ten times the vdd decoupling),
 `make crossing-runs` (every bench, the blocks' own included, at the crossed
 corners), `make ls-runs` (sp with Ls at 0.3 and 0.5 nH), `make
-dac-compliance` (the DAC's output compliance and the reference pin's voltage)
-and `make core-views` (the core bench on the schematic and the extraction at tt
+dac-compliance` (the DAC's output compliance and the reference pin's voltage),
+`make clamp-ramp` (the tran bench with a 100 ns supply ramp, which fires the
+clamp) and `make core-views` (the core bench on the schematic and the extraction at tt
 and ss_hot, S11 within 0.3 dB and S21 within 0.1 dB).
 
 ## Trim in production
@@ -206,15 +227,15 @@ feeds the readings back through a pipe:
 
     $ lagoon-trim
     read 8
-    14.05
-    read 4
-    13.38
-    read 6
-    13.74
-    read 7
-    13.90
+    14.18
+    read 12
+    14.69
+    read 10
+    14.45
+    read 9
+    14.32
     code = 8
-    gain_db = 14.0500
+    gain_db = 14.1800
     saturated = 0
     shortfall_db = 0.0000
 
@@ -230,15 +251,15 @@ details.
 
 | folder | contents |
 |---|---|
-| xschem/ | lna_core, lna_mirror, lna_dac and lna_pd schematics and symbols |
-| layout/ | Magic scripts of lna_core, lna_mirror, lna_dac and lna_pd, and the drawing words they share (draw.tcl) |
+| xschem/ | lna_core, lna_mirror, lna_dac, lna_pd and lna_esd schematics and symbols |
+| layout/ | Magic scripts of lna_core, lna_mirror, lna_dac, lna_pd and lna_esd, and the drawing words they share (draw.tcl) |
 | spice/ | ind_q15 (lumped inductor, Q 15), lna_analog, lna_top, and each drawn block's estimated loads in spice/loads |
 | rtl/ | lna_ctrl register block |
 | tb/ | lna_ctrl testbench, reset test and the real-valued model of the analog part |
 | flow/ | lna_ctrl through the stock OpenROAD flow, and its timing report |
 | model/ | Verilog-A model of the amplifier |
 | lagoon_gain/ | trim procedure, RF measurements, netlist reading, ngspice session |
-| benches/ | sp, tran, core, model, logic and flow (command benches), dac, mirror, pd and dac_compliance (decks), crossing corners |
+| benches/ | sp, tran, core, model, hbm, logic and flow (command benches; hbm runs its deck hbm.sp), dac, mirror, pd, esd and dac_compliance (decks), crossing corners |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | scripts/ | synthesis, netlist conversion, plots, the views' comparison |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
