@@ -112,7 +112,8 @@ def inductor_deck(corner):
 
 def protection_deck(corner, gate):
     """lna_esd biased as in the amplifier, with an AC probe on its rfin and on its gate."""
-    text = f"lagoon-gain protection block run\n.include {corner.header}\n.include {rfbench.cells_file(corner)}\n"
+    text = (f"lagoon-gain protection block run\n.include {corner.header}\n.include {rfbench.cells_file(corner)}\n"
+            f".include {rfbench.block_loads(corner, ('lna_esd',), 'protection_loads.spice')}\n")
     text += f"""vvdd vdd 0 {corner.vdd:.6g}
 irfin 0 rfin dc 0 ac 1
 rrfin_dc rfin 0 1g
@@ -120,6 +121,7 @@ igate 0 gate dc 0 ac 0
 vgate_dc gate_dc 0 {gate:.9g}
 rgate_dc gate_dc gate 1g
 xesd rfin gate vdd 0 lna_esd
+xesd_loads rfin gate vdd 0 lna_esd_loads
 .end
 """
     path = corner.folder / "protection_block.sp"

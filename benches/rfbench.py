@@ -66,7 +66,7 @@ def pdk_root():
     return Path(root)
 
 
-DRAWN = ("lna_core", "lna_mirror", "lna_dac")
+DRAWN = ("lna_core", "lna_mirror", "lna_dac", "lna_esd")
 
 
 def cell_views(netlist_text):
@@ -93,7 +93,7 @@ def cell_views(netlist_text):
     return views
 
 
-def block_loads(corner, names=DRAWN):
+def block_loads(corner, names=DRAWN, file_name="block_loads.spice"):
     """Each drawn block's estimated loads while it runs as schematic, an empty stub once extracted."""
     views = cell_views(corner.netlist.read_text())
     text = ""
@@ -106,7 +106,7 @@ def block_loads(corner, names=DRAWN):
             text += f"{header}\n.ends\n"
         else:
             raise ValueError(f"{name} is not in {corner.netlist}")
-    path = corner.folder / "block_loads.spice"
+    path = corner.folder / file_name
     path.write_text(text)
     return path
 

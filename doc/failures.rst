@@ -544,3 +544,15 @@ crossed-bits fault (row model_s21_sp), the longest benches start first, and the
 blocks' own configurations run beside lna.toml. The clamp was not redrawn with
 wider fingers: that would save about a quarter of the tran bench's time, at the
 cost of straps along each finger for the current rule.
+
+Schematic view without the protection's wiring
+----------------------------------------------
+The first schematic runs with lna_esd read NF 2.08 dB, S11 -15.9 dB at
+2.4835 GHz and K 2.66 at tt, against 2.26 dB, -21.9 dB and 1.65 extracted:
+lna_esd's schematic carried its junctions but none of the 276 fF of wiring on
+rfin.
+
+Fix: spice/loads/lna_esd.spice carries the extraction's wiring (137 fF from rfin
+to vss, 138 fF to vdd, 4 fF on the gate) while the block runs as schematic, as
+the other drawn blocks' loads do. The schematic then reads NF 2.26 dB, S11 -15.3,
+-18.3 and -22.0 dB across the band and K 1.63 at tt.

@@ -40,6 +40,7 @@ resd_est rfin esd_rfin 1.11
 xcore_loads rfin lg_in gate source drain rfout cascode_source cascode_gate vss lna_core_loads
 xmirror_loads nbias gate vss lna_mirror_loads
 xdac_loads iref nbias vss lna_dac_loads
+xesd_loads esd_rfin gate vdd vss lna_esd_loads
 
 * Estimated wires between the blocks, which are not drawn together yet
 cw_gate gate vss 5f

@@ -34,12 +34,16 @@ def test_unknown_heading_refused():
 
 def test_loads_follow_the_view(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(CELLS + "* lna_dac\n.subckt lna_dac iref nbias code0 code1 code2 code3 vdd vss\n.ends\n")
+    netlist.write_text(CELLS + "* lna_dac\n.subckt lna_dac iref nbias code0 code1 code2 code3 vdd vss\n.ends\n"
+                       "* lna_esd, extracted by Magic\n.subckt lna_esd rfin gate vdd vss\n.ends\n")
     corner = rfbench.Corner("tt", "tt", 27, 1.8, "", tmp_path / "header.spice", netlist, tmp_path)
     text = rfbench.block_loads(corner).read_text()
     assert "cw_rfin rfin vss 33f" in text
     assert ".subckt lna_mirror_loads nbias gate vss\n.ends" in text
     assert "cw_nbias nbias vss 63f" in text
+    assert ".subckt lna_esd_loads rfin gate vdd vss\n.ends" in text
+    alone = rfbench.block_loads(corner, ("lna_esd",), "esd_loads.spice")
+    assert alone.name == "esd_loads.spice" and "lna_core_loads" not in alone.read_text()
 
 
 def test_missing_block_refused(tmp_path):
