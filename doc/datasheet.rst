@@ -428,8 +428,12 @@ all (a design run of the sp bench with xesd and resd_est left out). In
 operation the clamp stays off: its gate peaks at 0.21 V during the 10 us
 supply ramp at tt (0.30 V at the worst corner), and its leakage is part of
 the macro's own power-down current. ``make clamp-ramp``, which CI does not run,
-ramps vdd in 100 ns instead: the clamp then holds vdd at 1.31 V for about
-0.75 us and lets go by 1.45 us.
+ramps vdd in 100 ns instead. The clamp then fires, draws up to 489 mA through
+the bench's 1 ohm feed and holds vdd near 1.31 V for about 0.75 us, and lets go
+by 1.45 us. The macro then works: the tone gain reads 14.21 and 14.11 dB after
+the two wake-ups (14.11 dB after a 10 us ramp), while 1.5 us after the ramp the
+trigger is still rising, its inverter draws about 0.2 mA and the supply power
+reads 6.01 mW (5.65 mW after a 10 us ramp).
 
 Power-down
 ----------

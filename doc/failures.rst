@@ -471,7 +471,9 @@ minute limit at tt.
 Fix: the tran bench ramps vdd over 10 us, as an SoC supply does, with a step cap
 of 10 ns on the ramp and a breakpoint every 1 ns after it. The clamp's gate then
 peaks at 0.21 V during the ramp at tt (extracted), and the ramp costs about 1,000
-time points. ``make clamp-ramp`` keeps the 100 ns case as a record.
+time points. ``make clamp-ramp`` keeps the 100 ns case as a record: the clamp
+draws up to 489 mA and holds vdd near 1.31 V, lets go by 1.45 us, and the tone
+gain then reads 14.11 dB as after the slow ramp.
 
 Kit diodes and picosecond steps
 -------------------------------
