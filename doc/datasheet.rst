@@ -415,8 +415,9 @@ the upper diode into vdd and through the clamp, vdd rises to the clamp's 2.1 V
 the secondary diode holds a diode drop above vdd. The negative zap with vdd
 grounded is its mirror image through the clamp and the lower diode. With the
 other rail grounded each zap runs through one diode alone and the gate stays
-within 1.2 V. The clamp's trigger holds it on for about 0.7 us, when the zap's
-current has fallen to about 1% of its peak, and a zap that lifts a rail past
+within 1.2 V. The clamp's trigger holds it on for about 0.75 us (as the 100 ns
+ramp below shows), when the zap's current has fallen to under 1% of its peak,
+and a zap that lifts a rail past
 10 V (a clamp that let go) ends the record, which the planted trigger fault
 shows.
 
@@ -568,24 +569,26 @@ each device in the output noise. On the schematic at tt (code 8), from
 
    * - source
      - share of output noise
-   * - M1 (channel and induced gate noise)
-     - 35.9 %
    * - Lg series loss (Q 15)
-     - 35.3 %
+     - 36.8 %
+   * - M1 (channel and induced gate noise)
+     - 34.9 %
    * - M2
-     - 11.5 %
+     - 10.6 %
    * - M1's gate resistance (1.7 ohm estimate from the drawn fingers)
-     - 6.3 %
+     - 6.6 %
    * - R_damp
-     - 4.2 %
+     - 3.8 %
    * - M1's source path (1.4 ohm estimate from the drawn shapes)
-     - 3.1 %
+     - 3.3 %
    * - Ld series loss
-     - 1.5 %
+     - 1.4 %
    * - R_bias
-     - 1.3 %
+     - 1.2 %
    * - Ls series loss
-     - 0.9 %
+     - 1.0 %
+   * - primary diodes' series resistance (1.11 ohm, the kit's ESD models')
+     - 0.6 %
 
 The extraction splits M1 and M2 into their fingers; there Lg gives 36.6%, the
 gate resistance 6.6%, R_damp 3.8%, the source path 3.4%, R_bias 1.2% and the

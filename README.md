@@ -61,26 +61,26 @@ the corner's supply and temperature.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| S21 at 2.4 GHz (dB) | at least 10 | 14.19 (14.13) | 13.49 (13.57) | 15.07 (15.12) | 14.99 (14.92) | sp |
-| NF at 2.4 GHz, 290 K source (dB) | at most 4.5 | 2.26 (2.08) | 2.86 (2.62) | 1.78 (1.62) | 1.63 (1.48) | sp |
-| S11 at 2.400 GHz, with the protection (dB) | at most -8; -10 (project row) | -14.9 (-15.0) | -16.2 (-15.8) | -18.4 (-17.2) | -14.4 (-15.1) | sp |
-| S11 at 2.44 GHz, with the protection (dB) | at most -10 | -17.9 (-16.0) | -19.7 (-16.4) | -22.9 (-17.2) | -17.3 (-16.3) | sp |
-| S11 at 2.4835 GHz, with the protection (dB) | at most -10 | -21.9 (-15.9) | -23.8 (-15.8) | -26.1 (-16.0) | -21.5 (-16.5) | sp |
-| S22 at 2.400 GHz (dB) | at most -10 | -14.0 (-14.1) | -12.7 (-13.1) | -13.4 (-13.9) | -12.0 (-11.7) | sp |
-| S22 at 2.4835 GHz (dB) | at most -10 | -16.8 (-17.1) | -12.7 (-13.2) | -13.4 (-14.0) | -15.8 (-15.1) | sp |
-| S21 flatness, 2.400 to 2.4835 GHz (dB) | at most 0.3 | 0.05 (0.11) | 0.15 (0.22) | 0.19 (0.25) | 0.07 (0.04) | sp |
-| S21 at 1.9 GHz less S21 at 2.44 GHz (dB) | printed | -4.1 (-3.6) | -3.4 (-2.8) | -3.1 (-2.6) | -4.6 (-4.1) | sp |
-| S21 at 4.8 GHz less S21 at 2.44 GHz (dB) | printed | -19.7 (-18.0) | -20.9 (-19.2) | -20.4 (-18.7) | -18.2 (-16.6) | sp |
-| least Rollett K, 0.1 to 10 GHz | above 1 | 1.65 (2.66) | 1.84 (2.94) | 1.69 (2.69) | 1.47 (2.37) | sp |
+| S21 at 2.4 GHz (dB) | at least 10 | 14.19 (14.20) | 13.49 (13.49) | 15.07 (15.07) | 14.99 (15.01) | sp |
+| NF at 2.4 GHz, 290 K source (dB) | at most 4.5 | 2.26 (2.26) | 2.86 (2.85) | 1.78 (1.78) | 1.63 (1.62) | sp |
+| S11 at 2.400 GHz, with the protection (dB) | at most -8; -10 (project row) | -14.9 (-15.3) | -16.2 (-16.7) | -18.4 (-18.9) | -14.4 (-14.9) | sp |
+| S11 at 2.44 GHz, with the protection (dB) | at most -10 | -17.9 (-18.3) | -19.7 (-20.1) | -22.9 (-23.2) | -17.3 (-17.9) | sp |
+| S11 at 2.4835 GHz, with the protection (dB) | at most -10 | -21.9 (-22.0) | -23.8 (-23.2) | -26.1 (-24.4) | -21.5 (-22.0) | sp |
+| S22 at 2.400 GHz (dB) | at most -10 | -14.0 (-13.9) | -12.7 (-12.7) | -13.4 (-13.3) | -12.0 (-11.8) | sp |
+| S22 at 2.4835 GHz (dB) | at most -10 | -16.8 (-16.7) | -12.7 (-12.7) | -13.4 (-13.4) | -15.8 (-15.6) | sp |
+| S21 flatness, 2.400 to 2.4835 GHz (dB) | at most 0.3 | 0.05 (0.05) | 0.15 (0.16) | 0.19 (0.20) | 0.07 (0.06) | sp |
+| S21 at 1.9 GHz less S21 at 2.44 GHz (dB) | printed | -4.1 (-4.1) | -3.4 (-3.4) | -3.1 (-3.1) | -4.6 (-4.7) | sp |
+| S21 at 4.8 GHz less S21 at 2.44 GHz (dB) | printed | -19.7 (-19.7) | -20.9 (-20.9) | -20.4 (-20.5) | -18.2 (-18.2) | sp |
+| least Rollett K, 0.1 to 10 GHz | above 1 | 1.65 (1.63) | 1.84 (1.82) | 1.69 (1.66) | 1.47 (1.44) | sp |
 | greatest \|Δ\|, 0.1 to 10 GHz | below 1 | 0.998 (0.998) | 0.998 (0.998) | 0.998 (0.998) | 0.998 (0.998) | sp |
-| \|S21 - typical\| after trim, 27 C, 1.8 V (dB) | at most 1.0 | 0.00 (0.06) | 0.01 (0.05) | 0.01 (0.05) | 0.03 (0.02) | sp |
-| \|S21 - typical\| at reset code 8, untrimmed (dB) | printed | 0.00 (0.06) | 0.01 (0.09) | 0.01 (0.09) | 0.24 (0.29) | sp |
-| trim code picked |  | 8 (8) | 8 (9) | 8 (9) | 10 (10) | sp |
-| lowest reading of the 16-code table at 27 C, 1.8 V, less the target (dB) | at least -4 | -1.64 (-1.66) | -1.64 (-1.69) | -1.64 (-1.69) | -1.89 (-1.88) | sp |
-| highest reading of the same table less the target (dB) | at most 3 | 0.82 (0.74) | 0.80 (0.72) | 0.80 (0.72) | 0.59 (0.51) | sp |
-| tone gain after power-up, writes and wake-up (dB) | at least 10 | 14.11 (14.05) | 13.38 (13.46) | 14.96 (15.02) | 14.92 (14.86) | tran |
-| supply power (mW) | at most 12 at tt | 5.65 (5.66) | 5.29 (5.46) | 5.14 (5.31) | 6.42 (6.46) | tran |
-| macro's own power-down current (uA) | printed | 5.3 (5.3) | 7.2 (7.3) | 4.7 (4.6) | 6.0 (5.9) | tran |
+| \|S21 - typical\| after trim, 27 C, 1.8 V (dB) | at most 1.0 | 0.00 (0.01) | 0.01 (0.01) | 0.01 (0.01) | 0.03 (0.05) | sp |
+| \|S21 - typical\| at reset code 8, untrimmed (dB) | printed | 0.00 (0.01) | 0.01 (0.01) | 0.01 (0.01) | 0.24 (0.22) | sp |
+| trim code picked |  | 8 (8) | 8 (8) | 8 (8) | 10 (10) | sp |
+| lowest reading of the 16-code table at 27 C, 1.8 V, less the target (dB) | at least -4 | -1.64 (-1.64) | -1.64 (-1.65) | -1.64 (-1.65) | -1.89 (-1.87) | sp |
+| highest reading of the same table less the target (dB) | at most 3 | 0.82 (0.83) | 0.80 (0.80) | 0.80 (0.80) | 0.59 (0.61) | sp |
+| tone gain after power-up, writes and wake-up (dB) | at least 10 | 14.11 (14.12) | 13.38 (13.38) | 14.96 (14.96) | 14.92 (14.95) | tran |
+| supply power (mW) | at most 12 at tt | 5.65 (5.66) | 5.29 (5.28) | 5.14 (5.14) | 6.42 (6.46) | tran |
+| macro's own power-down current (uA) | printed | 5.3 (5.3) | 7.2 (7.2) | 4.7 (4.6) | 6.0 (5.9) | tran |
 | DAC INL (LSB) | at most 0.5 | 0.0005 (0.0004) | 0.0013 (0.0012) | 0.0004 (0.0003) | 0.0004 (0.0003) | dac |
 | DAC DNL (LSB) | at most 0.5 | 0.0002 (0.0001) | 0.0005 (0.0003) | 0.0002 (0.0001) | 0.0002 (0.0001) | dac |
 | DAC code 0 over code 8 | 0.65 to 0.75 | 0.667 (0.667) | 0.667 (0.667) | 0.667 (0.667) | 0.667 (0.666) | dac |
@@ -205,7 +205,7 @@ DRC and LVS), Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD with
 OpenROAD-flow-scripts in $FLOW_HOME, the SKY130 kit (sky130A) under $PDK_ROOT
 and Python 3.11 or newer. The Makefile makes a virtual
 environment in .venv and installs the lagoon_gain package there; `.ci/run`
-checks the tools, installs what is missing and runs `make check`. On a fresh clone with an empty HOME on 8 cores, `.ci/run` took 27 minutes (1622 s), of which `signoff run signoff/lna.toml` took about 26 (its rows 1345 s, bound by the tran bench's four corners, and its five planted faults 192 s); the other five configurations run beside it on one core.
+checks the tools, installs what is missing and runs `make check`. On a fresh clone with an empty HOME on 8 cores, `.ci/run` took 22 minutes (1312 s), of which `signoff run signoff/lna.toml` took about 21 (its rows 1108 s, bound by the tran bench's four corners, and its five planted faults 136 s); the other five configurations run beside it on one core. An earlier clean-clone run of this revision's circuits took 1622 s with the same figures.
 
 One bench at one corner, while working:
 
