@@ -148,6 +148,12 @@ def linear_protection_copy(corner, rfin_admittance, gate_admittance):
     rfin, gate, vss = words[1], words[2], words[4]
     lines[found[0]] = (f"cesd_rfin {rfin} {vss} {rfin_admittance.imag / OMEGA:.6e}\n"
                        f"cesd_gate {gate} {vss} {gate_admittance.imag / OMEGA:.6e}")
+
+    # the block run's admittances hold lna_esd's estimated loads already
+    loads = [index for index, line in enumerate(lines) if line.split()[:1] == ["xesd_loads"]]
+    if len(loads) != 1:
+        sys.exit("model: lna_analog.spice does not hold exactly one xesd_loads")
+    del lines[loads[0]]
     path = corner.folder / "lna_analog_linear_protection.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
