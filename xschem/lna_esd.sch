@@ -12,8 +12,10 @@ T {lagoon-gain RF input protection: dual diodes on rfin, a secondary pair on M1'
 T {Primary diodes: 6 stripes of 0.5 x 40 um each,
 486 um of junction perimeter. Sized at 10 mA of
 HBM peak per um of perimeter, 133 um for 1.33 A,
-with 3.6 times that drawn so the pad carries about
-the 300 fF the input match was designed for.
+with 3.6 times that drawn, so the junctions carry
+about the 300 fF the input match was designed for.
+The extraction adds 276 fF of wiring on rfin, and
+the rows still hold with the pad at about 0.55 pF.
 The kit's plain models have no series resistance at
 amperes. The 1.11 ohm of its ESD diode models sits
 outside this cell, in lna_analog, and the models
