@@ -65,7 +65,9 @@ Ports
        protection (2 kV HBM, both polarities)
    * - vdd, vss
      - supply
-     - 1.71 to 1.89 V
+     - 1.71 to 1.89 V. K stays above 1 only when the feed to vdd is damped at
+       least as well as the sp bench's 0.5 nH in series with 1 ohm. With 0.5 nH
+       and 0.2 ohm, K falls below 1 at every corner.
    * - iref
      - analog
      - reference; the SoC pulls 50 uA out of it. The pin sits at 0.36 V at ss,
@@ -209,7 +211,7 @@ passives low).
      - -20.4
      - -18.2
      - ext, sp bench
-   * - least Rollett K, 0.1 to 10 GHz
+   * - least Rollett K, 0.1 to 10 GHz, vdd fed through 0.5 nH and 1 ohm
      - above 1
      - 1.65
      - 1.84
@@ -604,13 +606,16 @@ Stability
 The amplifier has no feedback loop and no self-biased block: the bias starts
 from the SoC's reference. Rollett K stays above 1.47 and \|Δ\| below 0.999 from
 0.1 to 10 GHz at every corner, with 10 MHz steps from 0.6 to 2.0 GHz across the
-resonance of the bench's 0.5 nH supply feed with the 42 pF decoupling. K's
-minimum sits near that resonance (0.74 to 0.81 GHz, 1.47 at ff_cold), where the
-protection's upper diode and its wiring, about 0.23 pF from rfin to vdd, couple
-the input into the supply that feeds Ld. Before the protection, K stayed above
-6.4. A stiffer supply at the SoC raises it. \|Δ\| is
-largest at 0.1 GHz, where Cin and Cs block both ports and the reflections are
-close to total.
+resonance of the bench's supply feed, 0.5 nH in series with 1 ohm, with the 42
+pF decoupling. K's minimum sits near that resonance (0.74 to 0.81 GHz, 1.47 at
+ff_cold), where the protection's upper diode and its wiring, about 0.23 pF from
+rfin to vdd, couple the input into the supply that feeds Ld. Before the
+protection, K stayed above 6.4. A feed with less loss or more inductance lowers
+K. With 0.5 nH and 0.2 ohm, K falls below 1 at every corner and the macro can
+oscillate with a reactive source on rfin. With 1 nH and 1 ohm, K also falls
+below 1 at tt. The SoC's feed must damp the resonance at least as well as the
+bench's does. \|Δ\| is largest at 0.1 GHz, where Cin and Cs block both ports and
+the reflections are close to total.
 
 Linearity and the model
 -----------------------

@@ -479,6 +479,12 @@ were measured before lna_esd replaced it. Schematic figures come from ``signoff 
        two-tone record length and its LO row.
      - Fixed in the plan.
      - A later part of the plan; on signoff/pending as mixer.
+   * - S-1
+     - medium
+     - Datasheet and README left vdd's feed open, said a stiffer supply raises K;
+       0.5 nH with 0.2 ohm gives least K 0.65 to 0.78.
+     - Both name the bench's 1 ohm feed.
+     - sp, lock corners, 0.2 ohm, outside CI.
 
 Vias in M1's and M2's current path
 ----------------------------------

@@ -71,7 +71,7 @@ the corner's supply and temperature.
 | S21 flatness, 2.400 to 2.4835 GHz (dB) | at most 0.3 | 0.05 (0.05) | 0.15 (0.16) | 0.19 (0.20) | 0.07 (0.06) | sp |
 | S21 at 1.9 GHz less S21 at 2.44 GHz (dB) | printed | -4.1 (-4.1) | -3.4 (-3.4) | -3.1 (-3.1) | -4.6 (-4.7) | sp |
 | S21 at 4.8 GHz less S21 at 2.44 GHz (dB) | printed | -19.7 (-19.7) | -20.9 (-20.9) | -20.4 (-20.5) | -18.2 (-18.2) | sp |
-| least Rollett K, 0.1 to 10 GHz | above 1 | 1.65 (1.63) | 1.84 (1.82) | 1.69 (1.66) | 1.47 (1.44) | sp |
+| least Rollett K, 0.1 to 10 GHz, vdd fed through 0.5 nH and 1 ohm | above 1 | 1.65 (1.63) | 1.84 (1.82) | 1.69 (1.66) | 1.47 (1.44) | sp |
 | greatest \|Δ\|, 0.1 to 10 GHz | below 1 | 0.998 (0.998) | 0.998 (0.998) | 0.998 (0.998) | 0.998 (0.998) | sp |
 | \|S21 - typical\| after trim, 27 C, 1.8 V (dB) | at most 1.0 | 0.00 (0.01) | 0.01 (0.01) | 0.01 (0.01) | 0.03 (0.05) | sp |
 | \|S21 - typical\| at reset code 8, untrimmed (dB) | printed | 0.00 (0.01) | 0.01 (0.01) | 0.01 (0.01) | 0.24 (0.22) | sp |
