@@ -606,16 +606,17 @@ Stability
 The amplifier has no feedback loop and no self-biased block: the bias starts
 from the SoC's reference. Rollett K stays above 1.47 and \|Δ\| below 0.999 from
 0.1 to 10 GHz at every corner, with 10 MHz steps from 0.6 to 2.0 GHz across the
-resonance of the bench's supply feed, 0.5 nH in series with 1 ohm, with the 42
-pF decoupling. K's minimum sits near that resonance (0.74 to 0.81 GHz, 1.47 at
-ff_cold), where the protection's upper diode and its wiring, about 0.23 pF from
-rfin to vdd, couple the input into the supply that feeds Ld. Before the
+resonance of the bench's supply feed, 0.5 nH in series with 1 ohm, with the
+42 pF decoupling. K's minimum sits near that resonance (0.74 to 0.81 GHz, 1.47
+at ff_cold), where the protection's upper diode and its wiring, about 0.23 pF
+from rfin to vdd, couple the input into the supply that feeds Ld. Before the
 protection, K stayed above 6.4. A feed with less loss or more inductance lowers
 K. With 0.5 nH and 0.2 ohm, K falls below 1 at every corner and the macro can
 oscillate with a reactive source on rfin. With 1 nH and 1 ohm, K also falls
-below 1 at tt. The SoC's feed must damp the resonance at least as well as the
-bench's does. \|Δ\| is largest at 0.1 GHz, where Cin and Cs block both ports and
-the reflections are close to total.
+below 1 at tt. These two feeds' K figures come from sp runs on the extracted
+blocks with the bench's feed changed, outside CI. The SoC's feed must damp the
+resonance at least as well as the bench's does. \|Δ\| is largest at 0.1 GHz,
+where Cin and Cs block both ports and the reflections are close to total.
 
 Linearity and the model
 -----------------------
